@@ -1,0 +1,60 @@
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+PYTHON ?= python3
+BUILD := build
+
+LEAVES := gb_bias gb_driver gb_main gb_s1 gb_s2 gb_trap gb_swdrv
+NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+
+XSCHEM := HOME=$(CURDIR)/$(BUILD)/home xschem -n -s -q -x \
+	--rcfile $(KIT)/libs.tech/xschem/xschemrc \
+	--tcl 'set top_is_subckt 1; set undo_type memory'
+
+CELLS := $(KIT)/libs.ref/sg13g2_stdcell
+CELL_MODELS := $(CELLS)/verilog/sg13g2_udp.v $(CELLS)/verilog/sg13g2_stdcell.v
+RTL := rtl/gb_ctrl.sv
+
+.PHONY: all netlists rtl logic test clean
+
+all: netlists rtl
+
+# LEAF CELLS
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(BUILD)/xschem $(BUILD)/home/.xschem
+	$(XSCHEM) -o $(CURDIR)/$(BUILD)/xschem $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# CONTROLLER
+# The RTL runs in ngspice through d_cosim; its kit-cell netlist runs at transistor level.
+rtl: $(BUILD)/rtl/gb_ctrl_rtl.spice $(BUILD)/rtl/gb_ctrl_cells.spice
+
+$(BUILD)/rtl/gb_ctrl.vvp: $(RTL)
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -s gb_ctrl -o $@ $(RTL) $(CELL_MODELS) 2> $(BUILD)/rtl/iverilog.log || { cat $(BUILD)/rtl/iverilog.log; exit 1; }
+
+$(BUILD)/rtl/gb_ctrl_rtl.spice: spice/gb_ctrl_rtl.spice.in $(BUILD)/rtl/gb_ctrl.vvp
+	sed 's|@VVP@|$(CURDIR)/$(BUILD)/rtl/gb_ctrl.vvp|' $< > $@
+
+# Yosys does not expand PDK_ROOT, so the Liberty is linked into the build folder.
+$(BUILD)/rtl/gb_ctrl_cells.json: $(RTL) scripts/synth_ctrl.ys
+	@mkdir -p $(BUILD)/rtl
+	ln -sf $(CELLS)/lib/sg13g2_stdcell_typ_1p20V_25C.lib $(BUILD)/rtl/sg13g2_stdcell_typ.lib
+	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/synth_ctrl.log -s scripts/synth_ctrl.ys
+
+$(BUILD)/rtl/gb_ctrl_cells.spice: $(BUILD)/rtl/gb_ctrl_cells.json scripts/ctrl_cells.py
+	$(PYTHON) scripts/ctrl_cells.py $< $(CELLS)/spice/sg13g2_stdcell.spice $@
+
+$(BUILD)/rtl/gb_ctrl_tb.vvp: tb/gb_ctrl_tb.sv $(RTL)
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -s gb_ctrl_tb -o $@ tb/gb_ctrl_tb.sv $(RTL) $(CELL_MODELS) 2> $(BUILD)/rtl/iverilog_tb.log || { cat $(BUILD)/rtl/iverilog_tb.log; exit 1; }
+
+logic: $(BUILD)/rtl/gb_ctrl_tb.vvp
+	vvp -n $<
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,48 @@
+Gurneyband whole chain with its controller, woken and switched through its pins
+.include $ROOT/spice/gb_pa.spice
+.include $ROOT/build/rtl/gb_ctrl_rtl.spice
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vpa vdd_pa 0 {vdd_pa}
+
+* PINS
+* Wake in X at 25 ns, sleep at 145 ns, band to S while asleep at 165 ns,
+* wake in S at 215 ns, band change to X while enabled at 345 ns.
+vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
+ven en_src 0 pwl(0 0 25n 0 25.1n {vdd} 145n {vdd} 145.1n 0 215n 0 215.1n {vdd})
+vband band_src 0 pwl(0 {vdd} 165n {vdd} 165.1n 0 345n 0 345.1n {vdd})
+rclk clk_src clk 50
+rrst rst_src rst_n 50
+ren en_src en 50
+rband band_src band 50
+
+* CONTROLLER
+xctrl clk rst_n en band bias_en fc drv_hi xband rdy vdd vss gb_ctrl_rtl
+
+* DUT
+xpa rfin rfout vdd vdd_pa vss 0 bias_en fc drv_hi xband
++ drv_gp drv_gn drv_dp drv_dn main_gp main_gn main_dp main_dn gb_pa
+
+* PORTS
+* Both tones at once, each -30 dBm available. Windows of whole 2 ns hold whole periods of both.
+vs1 src1 0 dc 0 sin(0 0.02 3.0e9)
+vs2 src src1 dc 0 sin(0 0.02 8.5e9)
+rs src rfin 50
+rl rfout 0 50
+
+.control
+let step = 1/8.5e9/30
+tran $&step 465n 0 $&step
+let vs = v(src)
+let vout = v(rfout)
+let vdd = v(vdd)
+let idd = -i(vdd)
+let vddpa = v(vdd_pa)
+let iddpa = -i(vpa)
+set wr_singlescale
+set wr_vecnames
+wrdata chain.txt vs vout vdd idd vddpa iddpa
+.endc
+.end

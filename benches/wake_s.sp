@@ -1,0 +1,43 @@
+Gurneyband wake-up from power-down, S state
+.include $ROOT/spice/gb_pa.spice
+.include $ROOT/build/rtl/gb_ctrl_rtl.spice
+
+* SUPPLIES
+vdd vdd 0 {vdd}
+vpa vdd_pa 0 {vdd_pa}
+
+* PINS
+* 100 MHz clock, rising edges on every 10 ns. en and band change together, mid-cycle,
+* with the chain asleep in the other band until then.
+vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
+ven en_src 0 pwl(0 0 25n 0 25.1n {vdd})
+vband band_src 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
+rclk clk_src clk 50
+rrst rst_src rst_n 50
+ren en_src en 50
+rband band_src band 50
+
+* CONTROLLER
+xctrl clk rst_n en band bias_en fc drv_hi xband rdy vdd vss gb_ctrl_rtl
+
+* DUT
+xpa rfin rfout vdd vdd_pa vss 0 bias_en fc drv_hi xband
++ drv_gp drv_gn drv_dp drv_dn main_gp main_gn main_dp main_dn gb_pa
+
+* PORTS
+* Small tone, -30 dBm available.
+vs src 0 dc 0 sin(0 0.02 3.0e9)
+rs src rfin 50
+rl rfout 0 50
+
+.control
+let step = 1/3.0e9/20
+tran $&step 180n 0 $&step
+let vout = v(rfout)
+let ven = v(en)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt vout ven
+.endc
+.end

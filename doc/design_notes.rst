@@ -1,0 +1,69 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix that was
+kept. Figures name the simulation that gave them.
+
+Bias network
+------------
+
+- A plain diode-connected replica set the main-stage current about 8 % off. At
+  0.13 um the replica's drain sits at its own Vgs while the real device sees about
+  0.42 V, and channel-length modulation and DIBL separate the two. The replicas now
+  carry a copy of the cascode, with a level-shift resistor that keeps it saturated.
+- Replica fingers of 3 um against 5 um in the stage gave a 12 % current error from
+  the sg13_lv narrow-width effect. Replica and stage fingers must have the same
+  width.
+- A series sg13_hv pmos switch in the fast-charge source dropped 0.5 V and left the
+  target 8 % low, and an nmos pass gate at 0.55 V barely conducted. The fast source
+  now has a diode of its own and is gated through its cascode.
+- The sg13_hv mirror gate took 20 ns to settle because a 50 uA diode drove a large
+  pmos gate area. The mirrors use 5 um / 0.4 um fingers and 100 uA diodes.
+- Switching the fast-charge sinks kicked the shared sink diode by 40 mV and left a
+  2 % undershoot after fc. The fast sinks have a diode of their own (nsink_fast).
+- If the fast sinks stop before the link to the pin opens, the fast source dumps
+  charge into the pin. The link is driven locally from fc, and the fast currents
+  from fc_pa, which lags through the level shifter by at least 0.5 ns.
+- The fast and slow targets differed by 4 % because their sink switches were gated
+  at 1.5 V and 1.2 V. Both are gated at the vdd_pa level.
+- A 10 um sg13_hv sink switch left its sg13_lv sink at 0.27 V (current 9 % low).
+  The switch was widened and the sinks lengthened to 1 um.
+
+RF chain
+--------
+
+- The 2 x 2 mm / 0.45 um sg13_hv common gate passes only 0.33 of the common-source
+  current at 8.5 GHz and 0.79 at 3 GHz at 15 mA (an AC run of the cascode pair at
+  tt), because its source capacitance is large against its gm at that current
+  density. This is the main reason the first cut misses the compression and PAE
+  rows.
+- A k 0.7, Q 10 input balun cannot match both bands. The best common return loss
+  was 3.8 dB, so the first cut matches X, as the reference design does (J. Ko and
+  S. Nam, "A Two-Stage S-/X-Band CMOS Power Amplifier for High-Resolution Radar
+  Transceivers", Section II-B), and S loses about 7 dB of gain.
+- A single interstage resonance left one band far off, and tuning it for X power
+  made the S gain negative. A capacitor across the driver outputs double-tunes the
+  interstage primary, with modes near 3.2 and 8.5 GHz.
+- The main stage's input conductance is negative near 3 GHz (-3.8 mS a side), which
+  gave a 30 dB peak at 3.1 GHz in the X state. A 200 ohm rppd across the gates
+  damps it at some cost in gain.
+- With the inner turn held to k 0.3 or less, it cannot raise the S-state load
+  resistance much. A small inner turn also resonated with S1's DC blocks, which cost
+  X-band efficiency.
+- ngspice does not define pi in subcircuit parameter expressions, so the passive
+  models use numeric constants.
+
+Controller and benches
+----------------------
+
+- In power-down, band passes to xband without a register. During reset that path set
+  xband whenever band was high, so it is gated by the synchronised reset.
+- The kit-cell controller simulates slowly: with the time step capped at 10 ps,
+  600 ns took about 50 minutes. The power benches cap the step at 50 ps.
+- A data file cut inside its last number still parsed. ngspice ends every line with
+  a newline, so the reader rejects a file without a final newline.
+- The first end-to-end deck gave negative supply power. Supply currents are written
+  as the negative of the source current, and the compression code rejects a record
+  with no DC power.
+- An `if $state eq x` comparison in the first output-network bench was always
+  false, so the X figures were taken at 3 GHz. Each state is now written out.

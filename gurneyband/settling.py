@@ -1,0 +1,85 @@
+import numpy as np
+
+from .spectrum import envelope, mean
+from .wrdata import MeasurementError
+
+
+def rising_crossing(time, values):
+    # 50 % of the swing
+    low, high = values.min(), values.max()
+    if high - low <= 0:
+        raise MeasurementError("the enable never moves")
+    middle = 0.5 * (low + high)
+    above = values >= middle
+    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    if rises.size == 0:
+        raise MeasurementError("the enable has no rising edge")
+    index = rises[0]
+    fraction = (middle - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def wake_time(time, output, enable, frequency, final=20e-9, tolerance_db=0.5, flatness_db=0.1):
+    edge = rising_crossing(time, enable)
+    centres, amplitude = envelope(time, output, frequency)
+
+    # final value
+    stop = centres[-1] + 0.5 / frequency
+    settled = centres - 0.5 / frequency >= stop - final - 1e-3 / frequency
+    if np.count_nonzero(settled) < 2:
+        raise MeasurementError("final window holds fewer than two periods")
+    final_amplitude = amplitude[settled].mean()
+    if final_amplitude <= 0 or amplitude[settled].min() <= 0:
+        raise MeasurementError("no output at the end of the record")
+    spread = 20 * np.log10(amplitude[settled].max() / amplitude[settled].min())
+    if spread > flatness_db:
+        raise MeasurementError(f"envelope not settled: varies {spread:.3f} dB over the final {final * 1e9:g} ns")
+
+    # last excursion
+    high = final_amplitude * 10 ** (tolerance_db / 20)
+    low = final_amplitude * 10 ** (-tolerance_db / 20)
+    outside = (amplitude > high) | (amplitude < low)
+    if not outside.any():
+        raise MeasurementError("envelope never leaves the tolerance band, so there is no wake-up to time")
+    last = np.nonzero(outside)[0][-1]
+    if last == amplitude.size - 1:
+        raise MeasurementError("envelope outside the tolerance band at the end of the record")
+    bound = high if amplitude[last] > high else low
+    fraction = (bound - amplitude[last]) / (amplitude[last + 1] - amplitude[last])
+    settle = centres[last] + fraction * (centres[last + 1] - centres[last])
+    if settle < edge:
+        raise MeasurementError("output settled before the enable rose")
+    return settle - edge
+
+
+def last_excursion(time, values, final, start, stop, tolerance=0.05):
+    """Last time within [start, stop] that values lie outside final * (1 +- tolerance)."""
+    if final == 0:
+        raise MeasurementError("final value is zero")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"fewer than two points between {start:g} and {stop:g} s")
+    span, ratio = time[inside], values[inside] / final
+    outside = np.abs(ratio - 1) > tolerance
+    if not outside.any():
+        return span[0]
+    last = np.nonzero(outside)[0][-1]
+    if last == span.size - 1:
+        raise MeasurementError(f"still outside {tolerance:.0%} of the final value at {stop:g} s")
+    bound = 1 + tolerance if ratio[last] > 1 + tolerance else 1 - tolerance
+    fraction = (bound - ratio[last]) / (ratio[last + 1] - ratio[last])
+    return span[last] + fraction * (span[last + 1] - span[last])
+
+
+def startup_times(time, reference, enable, ramp_end, ramp_final, wake_after, wake_final, tolerance=0.05):
+    """Settling of the reference after a rail ramp and after a wake from power-down, in seconds."""
+    final = mean(time, reference, *ramp_final)
+    ramp = max(last_excursion(time, reference, final, time[0], ramp_final[1], tolerance) - ramp_end, 0.0)
+
+    later = time >= wake_after
+    edge = rising_crossing(time[later], enable[later])
+    final = mean(time, reference, *wake_final)
+    if np.all(np.abs(reference[(time >= edge) & (time <= edge + 1e-9)] / final - 1) <= tolerance):
+        raise MeasurementError("the reference was already settled at the wake edge, so power-down did not stop it")
+    wake = last_excursion(time, reference, final, edge, wake_final[1], tolerance) - edge
+    return ramp, wake

@@ -1,0 +1,69 @@
+* Gurneyband analog IP: the chain, its bias and switch drivers, passives and package
+.include gb_bondwire.spice
+.include gb_balun.spice
+.include gb_xfmr_is.spice
+.include gb_xfmr_out.spice
+
+.subckt gb_pa rfin rfout vdd vdd_pa vss gnd bias_en fc drv_hi xband
++ drv_gp drv_gn drv_dp drv_dn main_gp main_gn main_dp main_dn
+
+* PACKAGE: SUPPLIES AND GROUND
+* vdd_pa reaches the output centre tap on a wire of its own, and the bias and switch
+* drivers on another, so the even-harmonic current of ct_pa stays off their rail.
+xw_vdd vdd vdd_chip gb_bondwire l=0.5n
+xw_pa vdd_pa ct_pa gb_bondwire l=0.5n
+xw_pa_quiet vdd_pa vdd_pa_quiet gb_bondwire l=1n
+xw_vss1 vss gnd gb_bondwire l=1n
+xw_vss2 vss gnd gb_bondwire l=1n
+xw_vss3 vss gnd gb_bondwire l=1n
+xw_vss4 vss gnd gb_bondwire l=1n
+
+* ON-CHIP DECOUPLING
+xdec_vdd vdd_chip vss cap_cmim w=100e-6 l=100e-6 m=2
+xdec_pa ct_pa vss cap_cmim w=100e-6 l=100e-6 m=2
+xdec_pa_quiet vdd_pa_quiet vss cap_cmim w=100e-6 l=100e-6 m=1
+
+* PACKAGE: COMMON-MODE NODES
+* Each source node has a wire pair to package ground, and each trap pad a pair of its own
+* (0.25 nH for the pair), so no trap returns through the vss wires.
+xw_sd1 src_drv gnd gb_bondwire l=0.8n
+xw_sd2 src_drv gnd gb_bondwire l=0.8n
+xw_sm1 src_main gnd gb_bondwire l=0.8n
+xw_sm2 src_main gnd gb_bondwire l=0.8n
+xw_tdrv pad_tdrv gnd gb_bondwire l=0.25n
+xw_tmain pad_tmain gnd gb_bondwire l=0.25n
+xw_tct pad_tct gnd gb_bondwire l=0.25n
+
+* RF INPUT
+xw_in rfin pad_in gb_bondwire l=0.4n
+xpad_in pad_in bondpad size=80u shape=0 padtype=0
+* The balun, the interstage and the output network were tuned together on the whole chain,
+* so the 3.0 GHz and 8.5 GHz responses each stay within 3 dB of the peak in their own state.
+xbalun pad_in vss drv_gp drv_gn vb_drv gb_balun lp=2.1n ls=4.8n k=0.7
+
+* DRIVER AND INTERSTAGE
+xdrv drv_gp drv_gn drv_dp drv_dn vc_drv src_drv vss gb_driver
+xis drv_dp drv_dn vdd_chip main_gp main_gn sct_main gb_xfmr_is lp=2.45n ls=5.2n k=0.7
+
+* MAIN GATE COMMON-MODE DAMPING
+* The secondary centre tap is fed through 20 ohm and loaded by 2.4 pF in series with
+* 10 ohm, because the undamped gate common mode of the main stage has K below 1 near 6.7 GHz.
+xr_sct sct_main vb_main vss rppd w=10e-6 l=0.65e-6 m=1 b=0
+xc_sct sct_main sct_damp cap_cmim w=40e-6 l=40e-6 m=1
+xr_sct_damp sct_damp vss vss rppd w=20e-6 l=0.65e-6 m=1 b=0
+
+* MAIN STAGE, SWITCHES AND TRAPS
+xcore main_gp main_gn main_dp main_dn ia ib sec vc_main src_main ct_pa src_drv
++ pad_tdrv pad_tmain pad_tct s1_g s1_ch s2_g s2_ch vss gb_core
+
+* OUTPUT NETWORK AND RF OUTPUT
+* The outer primary was doubled with the narrower common gate. Its smaller drain capacitance
+* needs the larger inductance at 8.5 GHz, and the higher load suits its lower knee current.
+xout main_dp main_dn ct_pa ia ib sec vss gb_xfmr_out lo=2.27n li=0.13n l2=3.13n ko=0.7 ki=0.11 limb=30p
+xpad_out sec bondpad size=80u shape=0 padtype=0
+xw_out sec rfout gb_bondwire l=0.6n
+
+* BIAS AND SWITCH DRIVERS
+xbias vdd_chip vdd_pa_quiet vss bias_en fc drv_hi en_pa en_pa_b fc_pa fc_pa_b vb_drv vc_drv vb_main vc_main gb_bias
+xsw vdd_chip vdd_pa_quiet vss xband bias_en fc s1_g s1_ch s2_g s2_ch en_pa en_pa_b fc_pa fc_pa_b gb_swdrv
+.ends gb_pa

@@ -1,0 +1,70 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -200 -400 0 0 {name=p1 lab=inp}
+C {ipin.sym} -200 -380 0 0 {name=p2 lab=inn}
+C {iopin.sym} -200 -360 0 0 {name=p3 lab=dp}
+C {iopin.sym} -200 -340 0 0 {name=p4 lab=dn}
+C {ipin.sym} -200 -320 0 0 {name=p5 lab=vc_main}
+C {iopin.sym} -200 -300 0 0 {name=p6 lab=src_main}
+C {iopin.sym} -200 -280 0 0 {name=p7 lab=ct_pa}
+C {iopin.sym} -200 -260 0 0 {name=p8 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=0.13u w=600u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=xp}
+C {lab_pin.sym} 220 30 0 1 {name=l10 lab=src_main}
+C {lab_pin.sym} 180 0 0 0 {name=l11 lab=inp}
+C {lab_pin.sym} 220 0 0 1 {name=l12 lab=vss}
+T {13 mA a side, 5 um fingers as in the bias replica} 160 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.13u w=600u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l13 lab=xn}
+C {lab_pin.sym} 420 30 0 1 {name=l14 lab=src_main}
+C {lab_pin.sym} 380 0 0 0 {name=l15 lab=inn}
+C {lab_pin.sym} 420 0 0 1 {name=l16 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M3 l=0.45u w=800u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -30 0 1 {name=l17 lab=dp}
+C {lab_pin.sym} 620 30 0 1 {name=l18 lab=xp}
+C {lab_pin.sym} 580 0 0 0 {name=l19 lab=vc_main}
+C {lab_pin.sym} 620 0 0 1 {name=l20 lab=vss}
+T {800 um trades peak current for gain. The knee passes about 58 mA at tt and 32 mA at ss_hot (72 and 40 uA/um), and 2 mm passed only a third of the signal current at 8.5 GHz. 10 um fingers as in the replica.} 560 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M4 l=0.45u w=800u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=l21 lab=dn}
+C {lab_pin.sym} 820 30 0 1 {name=l22 lab=xn}
+C {lab_pin.sym} 780 0 0 0 {name=l23 lab=vc_main}
+C {lab_pin.sym} 820 0 0 1 {name=l24 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C1 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -30 0 1 {name=l25 lab=dp}
+C {lab_pin.sym} 1000 30 0 1 {name=l26 lab=dn}
+T {C1 beside the drain capacitance, 0.30 pF} 960 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C2 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -30 0 1 {name=l27 lab=vc_main}
+C {lab_pin.sym} 1200 30 0 1 {name=l28 lab=vss}
+T {cascode gate decoupling, 5 pF} 1160 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=R2 w=2e-6 l=1.4e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 1400 -30 0 1 {name=l29 lab=inp}
+C {lab_pin.sym} 1400 30 0 1 {name=l30 lab=inn}
+T {200 ohm damps the negative input conductance near 3 GHz} 1360 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C3 w=70.7e-6 l=70.7e-6 m=4 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1600 -30 0 1 {name=l31 lab=ct_pa}
+C {lab_pin.sym} 1600 30 0 1 {name=l32 lab=damp}
+T {even-harmonic bypass, 30 pF} 1560 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=R1 w=200e-6 l=0.65e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 1800 -30 0 1 {name=l33 lab=damp}
+C {lab_pin.sym} 1800 30 0 1 {name=l34 lab=src_main}
+T {1.2 ohm damps the loop with the bond wires} 1760 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=C4 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 2000 -30 0 1 {name=l35 lab=dp}
+C {lab_pin.sym} 2000 30 0 1 {name=l36 lab=vss}
+T {wire load, drain strap} 1960 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2200 0 0 0 {name=C5 model=cparasitic C=40f spiceprefix=X}
+C {lab_pin.sym} 2200 -30 0 1 {name=l37 lab=dn}
+C {lab_pin.sym} 2200 30 0 1 {name=l38 lab=vss}
+T {wire load, drain strap} 2160 60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2400 0 0 0 {name=C6 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2400 -30 0 1 {name=l39 lab=xp}
+C {lab_pin.sym} 2400 30 0 1 {name=l40 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2600 0 0 0 {name=C7 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2600 -30 0 1 {name=l41 lab=xn}
+C {lab_pin.sym} 2600 30 0 1 {name=l42 lab=vss}
