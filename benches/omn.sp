@@ -46,7 +46,7 @@ xdrv bp bn drv_p drv_n vc_drv src_drv vss gb_driver
 xis drv_p drv_n vdd gp gn sct_main gb_xfmr_is
 xr_sct sct_main vb_main vss rppd w=10e-6 l=0.65e-6 m=1 b=0
 xc_sct sct_main sct_damp cap_cmim w=40e-6 l=40e-6 m=1
-xr_sct_damp sct_damp vss vss rppd w=20e-6 l=0.65e-6 m=1 b=0
+xr_sct_damp sct_damp vss vss rppd w=40e-6 l=0.65e-6 m=1 b=0
 xcore gp gn dp dn ia ib out vc_main src_main ct_pa src_drv pad_tdrv pad_tmain pad_tct
 + s1_g s1_ch s2_g s2_ch vss gb_core
 xomn dp dn ct_pa ia ib out vss gb_xfmr_out lo={lo_out}

@@ -52,6 +52,22 @@ RF chain
   X-band efficiency.
 - ngspice does not define pi in subcircuit parameter expressions, so the passive
   models use numeric constants.
+- The X-state response peaked near 3.2 GHz at about 21 dB, 9 dB above the 8.5 GHz
+  gain, because the X-state output network presented a higher drain load at 3 GHz
+  than at 8.5 GHz, and bw_x came out as zero. The balun, interstage and output
+  network were retuned together on the whole chain with each band centre held near
+  its own state's peak, and the common gate was narrowed to 800 um.
+- Once the stage's fingers matched the replica's (5 um sg13_lv), the driver current
+  in S fell and the S gain sagged. The S-state sink of the driver replica was raised.
+- The main stage's gate common mode was lightly damped through the bias output
+  alone, and its common-mode two-port had K of 0.84 near 6.7 GHz (stab_x at tt).
+  Raising the damping resistor of the 30 pF bypass to 8 ohm reached K 1.09 but cost
+  the 3 ohm common-mode loop budget. An RC damper at the interstage secondary centre
+  tap (20 ohm feed, 2.4 pF with 10 ohm to vss) gave K 1.36 and was kept.
+- The first chain compressed at -5.4 dBm output at X (comp_x at tt). A transient at
+  -6 dBm showed the driver drains swinging from 0.09 V to 2.46 V into the interstage
+  primary, far past the 1.5 V allowed across sg13_lv terminals, while the main drains
+  swung only 0.3 V a side.
 
 Controller and benches
 ----------------------

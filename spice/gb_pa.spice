@@ -47,10 +47,10 @@ xis drv_dp drv_dn vdd_chip main_gp main_gn sct_main gb_xfmr_is lp=2.45n ls=5.2n 
 
 * MAIN GATE COMMON-MODE DAMPING
 * The secondary centre tap is fed through 20 ohm and loaded by 2.4 pF in series with
-* 10 ohm, because the undamped gate common mode of the main stage has K below 1 near 6.7 GHz.
+* 5 ohm, because the undamped gate common mode of the main stage has K below 1 near 6.8 GHz.
 xr_sct sct_main vb_main vss rppd w=10e-6 l=0.65e-6 m=1 b=0
 xc_sct sct_main sct_damp cap_cmim w=40e-6 l=40e-6 m=1
-xr_sct_damp sct_damp vss vss rppd w=20e-6 l=0.65e-6 m=1 b=0
+xr_sct_damp sct_damp vss vss rppd w=40e-6 l=0.65e-6 m=1 b=0
 
 * MAIN STAGE, SWITCHES AND TRAPS
 xcore main_gp main_gn main_dp main_dn ia ib sec vc_main src_main ct_pa src_drv
@@ -59,7 +59,7 @@ xcore main_gp main_gn main_dp main_dn ia ib sec vc_main src_main ct_pa src_drv
 * OUTPUT NETWORK AND RF OUTPUT
 * The outer primary was doubled with the narrower common gate. Its smaller drain capacitance
 * needs the larger inductance at 8.5 GHz, and the higher load suits its lower knee current.
-xout main_dp main_dn ct_pa ia ib sec vss gb_xfmr_out lo=2.27n li=0.13n l2=3.13n ko=0.7 ki=0.11 limb=30p
+xout main_dp main_dn ct_pa ia ib sec vss gb_xfmr_out lo=2.27n li=0.5n l2=3.13n ko=0.7 ki=0.11 limb=30p
 xpad_out sec bondpad size=80u shape=0 padtype=0
 xw_out sec rfout gb_bondwire l=0.6n
 

@@ -449,13 +449,13 @@ C {lab_pin.sym} 6320 -30 0 1 {name=l295 sig_type=std_logic lab=rep_main_top}
 C {lab_pin.sym} 6280 0 0 0 {name=l296 sig_type=std_logic lab=vc_main}
 C {lab_pin.sym} 6320 30 0 1 {name=l297 sig_type=std_logic lab=rep_main_mid}
 C {lab_pin.sym} 6320 0 0 1 {name=l298 sig_type=std_logic lab=vss}
-T {1/40 of the main cascode, same 10 um fingers} 6360 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6300 180 0 0 {name=MNRM l=0.13u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1/30 of the main cascode, same 10 um fingers} 6360 -20 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6300 180 0 0 {name=MNRM l=0.13u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6320 150 0 1 {name=l299 sig_type=std_logic lab=rep_main_mid}
 C {lab_pin.sym} 6280 180 0 0 {name=l300 sig_type=std_logic lab=vb_main_int}
 C {lab_pin.sym} 6320 210 0 1 {name=l301 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 6320 180 0 1 {name=l302 sig_type=std_logic lab=vss}
-T {1/40 of the main input device} 6360 160 0 0 0.3 0.3 {}
+T {1/60 of the main input device, 1.5 times its current density} 6360 160 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 6300 360 0 0 {name=RLSM w=1e-6 l=23e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 6300 330 0 1 {name=l303 sig_type=std_logic lab=rep_main_top}
 C {lab_pin.sym} 6300 390 0 1 {name=l304 sig_type=std_logic lab=vb_main_int}
@@ -489,7 +489,7 @@ C {lab_pin.sym} 7180 0 0 0 {name=l318 sig_type=std_logic lab=vc_main}
 C {lab_pin.sym} 7220 30 0 1 {name=l319 sig_type=std_logic lab=fast_main_mid}
 C {lab_pin.sym} 7220 0 0 1 {name=l320 sig_type=std_logic lab=vss}
 T {2x the replica} 7260 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7200 180 0 0 {name=MNFM l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7200 180 0 0 {name=MNFM l=0.13u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7220 150 0 1 {name=l321 sig_type=std_logic lab=fast_main_mid}
 C {lab_pin.sym} 7180 180 0 0 {name=l322 sig_type=std_logic lab=vb_main}
 C {lab_pin.sym} 7220 210 0 1 {name=l323 sig_type=std_logic lab=vss}

@@ -54,3 +54,7 @@ C {lab_pin.sym} 1800 30 0 1 {name=l33 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=C5 model=cparasitic C=15f spiceprefix=X}
 C {lab_pin.sym} 2000 -30 0 1 {name=l34 lab=inn}
 C {lab_pin.sym} 2000 30 0 1 {name=l35 lab=vss}
+C {sg13g2_pr/rppd.sym} 2200 0 0 0 {name=R1 w=2e-6 l=3.08e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 2200 -30 0 1 {name=l36 lab=inp}
+C {lab_pin.sym} 2200 30 0 1 {name=l37 lab=inn}
+T {400 ohm across the gates. Without it the highest compression level drives the gates past 1.5 V at 8.5 GHz.} 2160 100 0 0 0.2 0.2 {}

@@ -12,32 +12,32 @@ C {ipin.sym} -200 -320 0 0 {name=p5 lab=vc_main}
 C {iopin.sym} -200 -300 0 0 {name=p6 lab=src_main}
 C {iopin.sym} -200 -280 0 0 {name=p7 lab=ct_pa}
 C {iopin.sym} -200 -260 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=0.13u w=600u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=0.13u w=450u ng=90 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=xp}
 C {lab_pin.sym} 220 30 0 1 {name=l10 lab=src_main}
 C {lab_pin.sym} 180 0 0 0 {name=l11 lab=inp}
 C {lab_pin.sym} 220 0 0 1 {name=l12 lab=vss}
-T {13 mA a side, 5 um fingers as in the bias replica} 160 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.13u w=600u ng=120 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {about 19 mA a side. 450 um loads the interstage secondary less at 8.5 GHz. 5 um fingers as in the bias replica.} 160 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.13u w=450u ng=90 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l13 lab=xn}
 C {lab_pin.sym} 420 30 0 1 {name=l14 lab=src_main}
 C {lab_pin.sym} 380 0 0 0 {name=l15 lab=inn}
 C {lab_pin.sym} 420 0 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M3 l=0.45u w=800u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M3 l=0.45u w=600u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l17 lab=dp}
 C {lab_pin.sym} 620 30 0 1 {name=l18 lab=xp}
 C {lab_pin.sym} 580 0 0 0 {name=l19 lab=vc_main}
 C {lab_pin.sym} 620 0 0 1 {name=l20 lab=vss}
-T {800 um trades peak current for gain. The knee passes about 58 mA at tt and 32 mA at ss_hot (72 and 40 uA/um), and 2 mm passed only a third of the signal current at 8.5 GHz. 10 um fingers as in the replica.} 560 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M4 l=0.45u w=800u ng=80 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {600 um. The capacitance of the common-gate node takes much of the signal current at 8.5 GHz, and 800 um passed only 37 % of it to the drain. 400 um passed about 65 %, but its knee of about 20 mA at tt sat near the quiescent current and compressed the S band early. 10 um fingers as in the replica.} 560 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M4 l=0.45u w=600u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l21 lab=dn}
 C {lab_pin.sym} 820 30 0 1 {name=l22 lab=xn}
 C {lab_pin.sym} 780 0 0 0 {name=l23 lab=vc_main}
 C {lab_pin.sym} 820 0 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C1 model=cap_cmim w=14.1e-6 l=14.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C1 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 1 {name=l25 lab=dp}
 C {lab_pin.sym} 1000 30 0 1 {name=l26 lab=dn}
-T {C1 beside the drain capacitance, 0.30 pF} 960 60 0 0 0.2 0.2 {}
+T {C1 beside the drain capacitance, 0.25 pF} 960 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C2 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 1 {name=l27 lab=vc_main}
 C {lab_pin.sym} 1200 30 0 1 {name=l28 lab=vss}
