@@ -68,6 +68,20 @@ RF chain
   -6 dBm showed the driver drains swinging from 0.09 V to 2.46 V into the interstage
   primary, far past the 1.5 V allowed across sg13_lv terminals, while the main drains
   swung only 0.3 V a side.
+- At 8.5 GHz the capacitance of the common-gate node takes most of the signal
+  current: a probe of the common-gate currents showed 800 um passing 37 % to the
+  drain and 400 um about 65 %. A 400 um common gate has a knee of about 20 mA at tt,
+  which sat at the quiescent current and compressed the S band first, so 600 um was
+  kept with the main current raised to about 19 mA a side.
+- The driver gate network is high-Q, and at +6 dBm the driver gates passed 2 V. A
+  400 ohm rppd across the gates holds them to 1.42 V at some cost in gain.
+- The driver drains still exceed 1.5 V in X at the top comp level (2.45 V drain to
+  bulk), because the interstage shows the driver about 317 ohm and passes only 0.2
+  of its drain voltage to the main gates. An interstage search that stepped the
+  voltage up at X moved the X-state peak to 2.9 GHz and was not kept.
+- Widening the common gate back to 600 um brought stab_s to K 0.90 through the main
+  stage's gate common mode at 6.8 GHz. The damper at the interstage centre tap went
+  from 10 ohm to 5 ohm (K 1.60).
 
 Controller and benches
 ----------------------

@@ -25,7 +25,9 @@ misread, and *hidden* where a fault would escape the benches.
      - blocking
      - Knee line in the budget (45 uA/um peak at ss). Common gate sized
        2 x 2 mm / 0.45 um, its drain capacitance counted in C1. Load lines
-       about 50 ohm (X) and 40 ohm (S) differential.
+       about 50 ohm (X) and 40 ohm (S) differential. The chain then showed
+       that 2 mm passes only a third of its current at 8.5 GHz, so the common
+       gate is 600 um at about 19 mA a side. Both rows are still open.
      - comp_x and comp_s at every corner (op1db_x, pae_s)
    * - R2
      - With a 1.5 V gate the S2 stack is about 6 ohm. Moving C2 by 1.8 to
@@ -122,9 +124,12 @@ misread, and *hidden* where a fault would escape the benches.
        common-mode two-port taken at the bare devices then cannot reach K 1.
      - blocking
      - The gate windings' centre taps return to AC ground through a damping
-       resistor in series with the decoupling capacitor in gb_bias. The
-       common-mode two-ports are taken at the gate and drain nodes with the
-       windings and the bias network in place.
+       resistor in series with the decoupling capacitor in gb_bias, and the
+       interstage centre tap has an RC damper of its own. The common-mode
+       two-ports are taken at the gate and drain nodes with the windings and
+       the bias network in place. K holds at tt and the slow corners, but at
+       ff_hot and ff_cold the main stage's common-mode two-port is still below
+       1 near 7.2 GHz, and that stays open.
      - stab_s, stab_x (k_s, k_x)
    * - W3
      - With 5 ns to settle and an 8 ns bias time constant, compression and PAE

@@ -23,7 +23,63 @@ CMOS Power Amplifier for High-Resolution Radar Transceivers" (Section II).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from ngspice runs of the schematic (transistors with junction
+areas computed by the models, estimated wire loads, lumped passives), made one bench at one
+corner with `signoff sim signoff/gurneyband.toml BENCH --corner CORNER`. No layout is drawn
+yet, so no figure is extracted. Worst value of each row at each corner; a dash is a corner
+that no single-bench run covered (the whole `signoff run` covers them all).
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Bench | Bench time at tt |
+|---|---|---|---|---|---|---|---|---|
+| gain_s | at least 12 dB | 16.9 | 12.8 | 13.4 | 18.7 | 18.7 | ac_s | 0.1 min |
+| gain_x | at least 12 dB | 18.0 | 12.8 | 15.1 | 17.2 | 19.5 | ac_x | 0.1 min |
+| bw_s | at least 0.6 GHz | 1.32 | 1.53 | 1.42 | 1.30 | 1.23 | ac_s | |
+| bw_x | at least 1.2 GHz | 1.57 | 2.06 | 1.95 | **0** | **0** | ac_x | |
+| op1db_x | at least 9 dBm | **-4.1** | **-9.8** | **-6.2** | **-4.0** | **0.2** | comp_x | 11.7 min |
+| pae_s | at least 15 % | **1.9** | **0.8** | **2.1** | **1.5** | **4.0** | comp_s | 5.3 min |
+| op1db_s (stretch) | at least 14 dBm | 0.8 | -3.7 | -0.9 | 1.4 | 4.5 | comp_s | |
+| pae_x (stretch) | at least 8 % | 0.6 | 0.2 | 0.6 | 0.4 | 1.4 | comp_x | |
+| wake_s | at most 100 ns | 47.1 | 68.2 | 71.2 | 37.9 | 49.9 | wake_s | 2.0 min |
+| wake_x | at most 100 ns | 42.1 | 67.0 | 68.4 | 36.4 | 34.2 | wake_x | 7.1 min |
+| ipd (ff_hot only) | at most 20 uA | | | | 3.8 | | pd | 5.5 min |
+| pdc_q (tt only) | at most 130 mW | 75.3 | | | | | quiescent | 4.0 min |
+| startup | at most 50 ns | 5.3 | - | 7.0 | 3.1 | - | startup | about 20 min |
+| k_s | at least 1 | 1.60 | 2.47 | 1.82 | **0.78** | **0.18** | stab_s | 0.2 min |
+| delta_s | at most 1 | 0.891 | 0.890 | 0.892 | 0.888 | 0.890 | stab_s | |
+| k_x | at least 1 | 1.48 | 2.42 | 1.78 | **0.90** | **0.29** | stab_x | 0.2 min |
+| delta_x | at most 1 | 0.889 | 0.892 | 0.892 | 0.884 | 0.884 | stab_x | |
+| function_tt, function | at least 12 dB | 16.8 | **11.9** | 13.3 | 16.9 | 18.7 | chain | 14.0 min |
+| logic_bench, logic_reset | 0 | 0, 0 | | | | | logic | under 0.1 min |
+
+Figures in bold miss their row and stand in signoff/pending with their reasons. The rows
+model_op1db_x, flow_setup, flow_hold and flow_route have no bench yet. The mismatch rows
+(gain_x_mismatch, pdc_q_mismatch, 16 samples at tt) were last run on the earlier chain, whose
+ac_x samples gave 17.3 to 18.6 dB. The startup figure at tt was taken on the first cut; the
+reference and the controller have not changed since. Bench times are the wall time of one
+single-threaded run with other runs sharing the machine.
+
+Other figures from the same runs, at tt:
+
+| Figure | S state | X state | Bench |
+|---|---|---|---|
+| Output network efficiency | 62.3 % | 61.4 % | omn |
+| Differential load at the drain terminals | 19.8 + j45.1 ohm | 27.7 + j49.1 ohm | omn |
+| Worst trap impedance at 8.5 GHz, 10 % on C and L | 1.43 ohm | | omn |
+| Worst common-mode loop, ct_pa to src_main, 2.5 to 18 GHz | 2.37 ohm | | omn |
+| Saturated output power | 7.2 dBm | 2.1 dBm | comp_s, comp_x |
+| Quiescent current, vdd and vdd_pa | 10.5 mA, 33.0 mA | 21.4 mA, 33.1 mA | comp (first level) |
+| Power-down current (tt / ff_hot) | 2.8 uA / 3.8 uA | | pd |
+
+The chain bench prints the supply current 25 to 45 ns after the chain goes to sleep
+(42 uA at tt). It still holds the recharge of the switch channels after a band change, so
+the power-down figure is the pd bench's.
+
+The X OP1dB and S PAE rows are far from their limits. The sg13_hv common gate passes only
+part of its current at 8.5 GHz, and the driver clips into the interstage first; its drains
+pass the 1.5 V allowed across sg13_lv terminals at the top compression level in X. The
+attempts so far are recorded in doc/attempts. At the fast corners the main stage's
+common-mode two-port loses unconditional stability near 7.2 GHz, and the X state's S-band
+response rises above its 8.5 GHz gain.
 
 ## Pins
 
@@ -66,7 +122,7 @@ Set up, build and test:
     python3 -m pip install numpy scipy scikit-rf pytest matplotlib
     make all && make test
 
-Run the whole sign-off (about CI_MINUTES minutes on eight cores), or one bench at one corner:
+Run the whole sign-off (about an hour on eight cores), or one bench at one corner:
 
     signoff run signoff/gurneyband.toml
     signoff sim signoff/gurneyband.toml ac_x --corner tt
