@@ -86,6 +86,12 @@ RF chain
 Controller and benches
 ----------------------
 
+- The transient gain of the chain runs 0.7 to 0.9 dB below its AC gain at the same
+  corner (17.3 dB in comp_x against 18.0 dB in ac_x at tt, 11.9 dB in chain against
+  12.8 dB in ac_x at ss_hot). The share of Gear integration's damping at 30 points a
+  period and the share of the drive level were not separated. The function row at
+  ss_hot misses by about this difference.
+
 - In power-down, band passes to xband without a register. During reset that path set
   xband whenever band was high, so it is gated by the synchronised reset.
 - The kit-cell controller simulates slowly: with the time step capped at 10 ps,

@@ -23,11 +23,11 @@ CMOS Power Amplifier for High-Resolution Radar Transceivers" (Section II).
 
 ## Results
 
-Every figure below comes from ngspice runs of the schematic (transistors with junction
-areas computed by the models, estimated wire loads, lumped passives), made one bench at one
-corner with `signoff sim signoff/gurneyband.toml BENCH --corner CORNER`. No layout is drawn
-yet, so no figure is extracted. Worst value of each row at each corner; a dash is a corner
-that no single-bench run covered (the whole `signoff run` covers them all).
+Every figure below comes from the whole `signoff run signoff/gurneyband.toml` of `.ci/run`
+on a clean clone of this design, which ended SIGNOFF OPEN in 56 minutes on eight cores. The
+netlists are the schematic (transistors with junction areas computed by the models,
+estimated wire loads, lumped passives). No layout is drawn yet, so no figure is extracted.
+Each cell is the worst value of the row at that corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Bench | Bench time at tt |
 |---|---|---|---|---|---|---|---|---|
@@ -43,22 +43,23 @@ that no single-bench run covered (the whole `signoff run` covers them all).
 | wake_x | at most 100 ns | 42.1 | 67.0 | 68.4 | 36.4 | 34.2 | wake_x | 7.1 min |
 | ipd (ff_hot only) | at most 20 uA | | | | 3.8 | | pd | 5.5 min |
 | pdc_q (tt only) | at most 130 mW | 75.3 | | | | | quiescent | 4.0 min |
-| startup | at most 50 ns | 5.3 | - | 7.0 | 3.1 | - | startup | about 20 min |
+| startup | at most 50 ns | 5.3 | 5.4 | 7.0 | 3.1 | 5.1 | startup | about 20 min |
 | k_s | at least 1 | 1.60 | 2.47 | 1.82 | **0.78** | **0.18** | stab_s | 0.2 min |
 | delta_s | at most 1 | 0.891 | 0.890 | 0.892 | 0.888 | 0.890 | stab_s | |
 | k_x | at least 1 | 1.48 | 2.42 | 1.78 | **0.90** | **0.29** | stab_x | 0.2 min |
 | delta_x | at most 1 | 0.889 | 0.892 | 0.892 | 0.884 | 0.884 | stab_x | |
 | function_tt, function | at least 12 dB | 16.8 | **11.9** | 13.3 | 16.9 | 18.7 | chain | 14.0 min |
+| gain_x_mismatch (16 samples at tt) | at least 12 dB | 17.5 | | | | | ac_x | |
+| pdc_q_mismatch (16 samples at tt) | at most 130 mW | 79.6 | | | | | quiescent | |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | | logic | under 0.1 min |
 
 Figures in bold miss their row and stand in signoff/pending with their reasons. The rows
-model_op1db_x, flow_setup, flow_hold and flow_route have no bench yet. The mismatch rows
-(gain_x_mismatch, pdc_q_mismatch, 16 samples at tt) were last run on the earlier chain, whose
-ac_x samples gave 17.3 to 18.6 dB. The startup figure at tt was taken on the first cut; the
-reference and the controller have not changed since. Bench times are the wall time of one
-single-threaded run with other runs sharing the machine.
+model_op1db_x, flow_setup, flow_hold and flow_route have no bench yet. Bench times are the
+wall time of one single-threaded `signoff sim` run at tt with other runs sharing the machine.
+In one corner of comp_x the operating point converged only through ngspice's transient
+fallback, which signoff notes.
 
-Other figures from the same runs, at tt:
+Other figures at tt, from `signoff sim` runs of the same design (omn is the project's own bench and has no row):
 
 | Figure | S state | X state | Bench |
 |---|---|---|---|
@@ -68,7 +69,7 @@ Other figures from the same runs, at tt:
 | Worst common-mode loop, ct_pa to src_main, 2.5 to 18 GHz | 2.37 ohm | | omn |
 | Saturated output power | 7.2 dBm | 2.1 dBm | comp_s, comp_x |
 | Quiescent current, vdd and vdd_pa | 10.5 mA, 33.0 mA | 21.4 mA, 33.1 mA | comp (first level) |
-| Power-down current (tt / ff_hot) | 2.8 uA / 3.8 uA | | pd |
+| Power-down current, tt (first cut) and ff_hot | 2.8 uA, 3.8 uA | | pd |
 
 The chain bench prints the supply current 25 to 45 ns after the chain goes to sleep
 (42 uA at tt). It still holds the recharge of the switch channels after a band change, so
