@@ -5,6 +5,7 @@ Gurneyband whole chain with its controller, woken and switched through its pins
 * SUPPLIES
 vdd vdd 0 {vdd}
 vpa vdd_pa 0 {vdd_pa}
+vio vdd_io 0 {vdd_io}
 
 * PINS
 * Wake in X at 25 ns, sleep at 145 ns, band to S while asleep at 165 ns,
@@ -22,7 +23,7 @@ rband band_src band 50
 xctrl clk rst_n en band bias_en fc drv_hi xband rdy vdd vss gb_ctrl_rtl
 
 * DUT
-xpa rfin rfout vdd vdd_pa vss 0 bias_en fc drv_hi xband
+xpa rfin rfout vdd vdd_pa vdd_io vss 0 bias_en fc drv_hi xband
 + drv_gp drv_gn drv_dp drv_dn main_gp main_gn main_dp main_dn gb_pa
 
 * PORTS

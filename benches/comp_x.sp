@@ -5,6 +5,7 @@ Gurneyband output compression and PAE, X state
 * SUPPLIES
 vdd vdd 0 {vdd}
 vpa vdd_pa 0 {vdd_pa}
+vio vdd_io 0 {vdd_io}
 
 * STATIC CONTROLS
 ven en_src 0 {vdd}
@@ -17,7 +18,7 @@ rhi hi_src drv_hi 500
 rband band_src xband 500
 
 * DUT
-xpa rfin rfout vdd vdd_pa vss 0 bias_en fc drv_hi xband
+xpa rfin rfout vdd vdd_pa vdd_io vss 0 bias_en fc drv_hi xband
 + drv_gp drv_gn drv_dp drv_dn main_gp main_gn main_dp main_dn gb_pa
 
 * PORTS

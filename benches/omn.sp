@@ -18,6 +18,7 @@ xcd_vdd vdd vss cap_cmim w=100e-6 l=100e-6 m=2
 xcd_vpa ct_pa vss cap_cmim w=100e-6 l=100e-6 m=2
 xbw_vpa2 vpa_pkg vdd_pa gb_bondwire l=1n
 xcd_vpa2 vdd_pa vss cap_cmim w=100e-6 l=100e-6 m=1
+xbw_io vio_pkg vdd_io gb_bondwire l=1n
 xbw_vss1 vss 0 gb_bondwire l=1n
 xbw_vss2 vss 0 gb_bondwire l=1n
 xbw_vss3 vss 0 gb_bondwire l=1n
@@ -34,8 +35,8 @@ ren en_src bias_en 500
 ven en_src 0 {vdd}
 rfc fc_src fc 500
 vfc fc_src 0 0
-xbias vdd vdd_pa vss bias_en fc drv_hi en_pa en_pa_b fc_pa fc_pa_b vb_drv vc_drv vb_main vc_main gb_bias
-xswdrv vdd vdd_pa vss xband bias_en fc s1_g s1_ch s2_g s2_ch en_pa en_pa_b fc_pa fc_pa_b gb_swdrv
+xbias vdd vdd_pa vdd_io vss bias_en fc drv_hi en_pa en_pa_b fc_pa fc_pa_b vb_drv vc_drv vb_main vc_main gb_bias
+xswdrv vdd vdd_pa vdd_io vss xband bias_en fc s1_g s1_ch s2_g s2_ch en_pa en_pa_b fc_pa fc_pa_b gb_swdrv
 
 * DRIVER, INPUT TERMINATED IN 50 OHM
 rsrc rfin 0 50
@@ -58,6 +59,7 @@ rload rfout 0 50
 * SUPPLIES AND STATIC CONTROLS
 vdd vdd_pkg 0 {vdd}
 vpa vpa_pkg 0 {vdd_pa}
+vio vio_pkg 0 {vdd_io}
 vhi hi_src 0 {vdd}
 vlo lo_src 0 0
 rhi hi_src hi 500

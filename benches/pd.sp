@@ -5,6 +5,7 @@ Gurneyband power-down current with the clock running
 * SUPPLIES
 vdd vdd 0 {vdd}
 vpa vdd_pa 0 {vdd_pa}
+vio vdd_io 0 {vdd_io}
 
 * PINS
 * Reset, a 100 ns burst of en, then sleep with the clock still running.
@@ -21,7 +22,7 @@ rband band_src band 50
 xctrl clk rst_n en band bias_en fc drv_hi xband rdy vdd vss gb_ctrl_cells
 
 * DUT
-xpa rfin rfout vdd vdd_pa vss 0 bias_en fc drv_hi xband
+xpa rfin rfout vdd vdd_pa vdd_io vss 0 bias_en fc drv_hi xband
 + drv_gp drv_gn drv_dp drv_dn main_gp main_gn main_dp main_dn gb_pa
 
 * PORTS

@@ -4,6 +4,7 @@ Gurneyband stability from 0.1 to 20 GHz, S state
 * SUPPLIES
 vdd vdd 0 {vdd}
 vpa vdd_pa 0 {vdd_pa}
+vio vdd_io 0 {vdd_io}
 
 * STATIC CONTROLS
 ven en_src 0 {vdd}
@@ -16,7 +17,7 @@ rhi hi_src drv_hi 500
 rband band_src xband 500
 
 * DUT
-xpa rfin rfout vdd vdd_pa vss 0 bias_en fc drv_hi xband
+xpa rfin rfout vdd vdd_pa vdd_io vss 0 bias_en fc drv_hi xband
 + drv_gp drv_gn drv_dp drv_dn main_gp main_gn main_dp main_dn gb_pa
 
 * TERMINATIONS

@@ -6,6 +6,7 @@ Gurneyband constant-gm reference start-up from a rail ramp and from power-down
 * Both rails ramp from zero over 1 us.
 vdd vdd 0 pwl(0 0 1u {vdd})
 vpa vdd_pa 0 pwl(0 0 1u {vdd_pa})
+vio vdd_io 0 pwl(0 0 1u {vdd_io})
 
 * PINS
 * Power-on reset released at half rail with en already high, so the reference starts on
@@ -23,7 +24,7 @@ rband band_src band 50
 xctrl clk rst_n en band bias_en fc drv_hi xband rdy vdd vss gb_ctrl_cells
 
 * DUT
-xpa rfin rfout vdd vdd_pa vss 0 bias_en fc drv_hi xband
+xpa rfin rfout vdd vdd_pa vdd_io vss 0 bias_en fc drv_hi xband
 + drv_gp drv_gn drv_dp drv_dn main_gp main_gn main_dp main_dn gb_pa
 
 * PORTS

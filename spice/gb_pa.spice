@@ -4,7 +4,7 @@
 .include gb_xfmr_is.spice
 .include gb_xfmr_out.spice
 
-.subckt gb_pa rfin rfout vdd vdd_pa vss gnd bias_en fc drv_hi xband
+.subckt gb_pa rfin rfout vdd vdd_pa vdd_io vss gnd bias_en fc drv_hi xband
 + drv_gp drv_gn drv_dp drv_dn main_gp main_gn main_dp main_dn
 
 * PACKAGE: SUPPLIES AND GROUND
@@ -13,6 +13,7 @@
 xw_vdd vdd vdd_chip gb_bondwire l=0.5n
 xw_pa vdd_pa ct_pa gb_bondwire l=0.5n
 xw_pa_quiet vdd_pa vdd_pa_quiet gb_bondwire l=1n
+xw_io vdd_io vdd_io_chip gb_bondwire l=1n
 xw_vss1 vss gnd gb_bondwire l=1n
 xw_vss2 vss gnd gb_bondwire l=1n
 xw_vss3 vss gnd gb_bondwire l=1n
@@ -22,6 +23,7 @@ xw_vss4 vss gnd gb_bondwire l=1n
 xdec_vdd vdd_chip vss cap_cmim w=100e-6 l=100e-6 m=2
 xdec_pa ct_pa vss cap_cmim w=100e-6 l=100e-6 m=2
 xdec_pa_quiet vdd_pa_quiet vss cap_cmim w=100e-6 l=100e-6 m=1
+xdec_io vdd_io_chip vss cap_cmim w=50e-6 l=50e-6 m=1
 
 * PACKAGE: COMMON-MODE NODES
 * Each source node has a wire pair to package ground, and each trap pad a pair of its own
@@ -37,6 +39,9 @@ xw_tct pad_tct gnd gb_bondwire l=0.25n
 * RF INPUT
 xw_in rfin pad_in gb_bondwire l=0.4n
 xpad_in pad_in bondpad size=80u shape=0 padtype=0
+* The kit's pad is an empty placeholder. 87 fF is Magic's figure for 80 um of TopMetal2
+* down to Metal3.
+xcpad_in pad_in vss cparasitic C=87f
 * The balun, the interstage and the output network were tuned together on the whole chain,
 * so the 3.0 GHz and 8.5 GHz responses each stay within 3 dB of the peak in their own state.
 xbalun pad_in vss drv_gp drv_gn vb_drv gb_balun lp=2.1n ls=4.8n k=0.7
@@ -61,9 +66,10 @@ xcore main_gp main_gn main_dp main_dn ia ib sec vc_main src_main ct_pa src_drv
 * needs the larger inductance at 8.5 GHz, and the higher load suits its lower knee current.
 xout main_dp main_dn ct_pa ia ib sec vss gb_xfmr_out lo=2.27n li=0.5n l2=3.13n ko=0.7 ki=0.11 limb=30p
 xpad_out sec bondpad size=80u shape=0 padtype=0
+xcpad_out sec vss cparasitic C=87f
 xw_out sec rfout gb_bondwire l=0.6n
 
 * BIAS AND SWITCH DRIVERS
-xbias vdd_chip vdd_pa_quiet vss bias_en fc drv_hi en_pa en_pa_b fc_pa fc_pa_b vb_drv vc_drv vb_main vc_main gb_bias
-xsw vdd_chip vdd_pa_quiet vss xband bias_en fc s1_g s1_ch s2_g s2_ch en_pa en_pa_b fc_pa fc_pa_b gb_swdrv
+xbias vdd_chip vdd_pa_quiet vdd_io_chip vss bias_en fc drv_hi en_pa en_pa_b fc_pa fc_pa_b vb_drv vc_drv vb_main vc_main gb_bias
+xsw vdd_chip vdd_pa_quiet vdd_io_chip vss xband bias_en fc s1_g s1_ch s2_g s2_ch en_pa en_pa_b fc_pa fc_pa_b gb_swdrv
 .ends gb_pa

@@ -6,6 +6,7 @@ S {}
 E {}
 C {iopin.sym} -600 -400 0 0 {name=p0 lab=vdd}
 C {iopin.sym} -600 -380 0 0 {name=p1 lab=vdd_pa}
+C {iopin.sym} -600 -420 0 0 {name=p_io lab=vdd_io}
 C {iopin.sym} -600 -360 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -340 0 0 {name=p3 lab=bias_en}
 C {ipin.sym} -600 -320 0 0 {name=p4 lab=fc}
