@@ -3,7 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it. They
 worked each case by hand from the kit's process figures, model files and Liberty
-data. A second reading of the plan later added three cases (W1 to W3). The table
+data. A second reading of the plan later added three cases (W1 to W3). The first
+chain was then read as at a design review, with studies of the main stage alone
+(R12 to R19), and two reviews of the revised plan followed (P1 to P6 for a pumped
+common-gate bias, V1 to V4 for the bias from vdd_io). The table
 keeps every fault that held, its severity, the fix and the bench, row or test that
 covers it. Severity is *blocking* where a row of the specification fails without
 the fix, *margin* where a row keeps passing but loses margin or a figure is
@@ -138,6 +141,151 @@ misread, and *hidden* where a fault would escape the benches.
      - Every level that can compress is held for 40 ns (five bias time
        constants) before its 2 ns window.
      - comp_s, comp_x (op1db_x, pae_s)
+   * - R12
+     - sg13_hv at 0.45 um peaks at fT 14 GHz at tt and 11 GHz at ss_hot. Over
+       widths, bias and loads, with ideal drive and a tuned load, the stage
+       alone reaches at most 5.5 dBm OP1dB at tt and 3.8 dBm at ss_hot at the
+       50 ohm port, even with its common gate at 2.4 V.
+     - blocking
+     - None on this stage. op1db_x carries out_of_reach with its three recorded
+       attempts and stays printed. The X state is biased class A for the best
+       figure the stage allows.
+     - comp_x at every corner (op1db_x, printed), attempt record for op1db_x
+   * - R13
+     - Under a 1.5 V gate the sg13_hv common gate needs 1.12 V of Vgs, so the
+       sg13_lv drain rests at 0.37 V and falls to 0.17 V at -22 dBm input. The
+       main stage compresses at its cascode node, not in the driver.
+     - blocking
+     - vc_main comes from vdd_io through a replica of the common gate. The main
+       stage is 2 x 300 um under 2 x 600 um, class AB in S and class A in X,
+       with the drain load about 125 ohm differential in S.
+     - comp_s at every corner (pae_s), device peaks of comp_s and comp_x,
+       quiescent (vc_main), wake_s and wake_x, pd (vdd_io asleep)
+   * - R14
+     - The driver drains rest at 1.16 V, so drain to bulk reached 1.58 V at
+       -16 dBm input and 2.41 V at saturation in comp_x. No bench printed it,
+       and each level began with spikes to 3.75 V from a non-DC state.
+     - margin
+     - comp_s and comp_x run one transient after a single wake and print the
+       peak across every sg13_lv and sg13_hv terminal pair over each measured
+       window. The peaks up to compression are goals (1.5 V and 3.6 V).
+     - comp_s, comp_x at every corner (goals on the peaks)
+   * - R15
+     - C2 of 97 fF in series with a 2 x 1000 um stack moves the shunt
+       capacitance by only 28 to 40 fF, and the off branch takes about 5 % of
+       the X-band output power.
+     - blocking
+     - C2's switched part is at least 0.3 pF and several times the stack's off
+       capacitance, the stack is sized for a branch Q above 20, and the output
+       network was solved again.
+     - omn (switched capacitance, efficiency in each state), comp_s (pae_s)
+   * - R16
+     - The main stage ran 25 % below its replica, whose finger, source
+       degeneration and drain voltage all differed from the stage's.
+     - margin
+     - Replica fingers equal to the stage's, source degeneration scaled to the
+       src_main wires, drain voltage matched.
+     - quiescent (pdc_q), main-stage current printed by comp_s and comp_x
+   * - R17
+     - The kit's bondpad subcircuit is empty, so the RF pads added no
+       capacitance. 87 fF each raised gain_x by 0.37 dB and cut bw_x from 1.56
+       to 1.50 GHz.
+     - margin
+     - Each RF pad carries 87 fF as a kit parasitic capacitor in gb_pa.
+     - ac_s, ac_x (bw_x at the fast corners), omn
+   * - R18
+     - The whole run took 3282 s on eight cores. startup ran the whole chain
+       with the kit-cell controller for 1.6 us, and quiescent ran 280 ns with
+       it for 17 runs.
+     - blocking
+     - startup runs the controller as RTL, quiescent is shortened and every
+       bench keeps a CPU budget.
+     - CI run time, bench times in the README
+   * - R19
+     - Smaller findings: omn varied only the trap wire; least K at tt came
+       from the driver's common-mode two-port, not the main stage's; the wake
+       benches raised en mid-cycle, which hid about 3 ns; S1's channel-bias
+       resistors load the inner turn in S.
+     - margin
+     - omn varies both the trap capacitor and its wire. stab prints each
+       two-port's K and \|delta\|. en rises just after a clock edge. S1's
+       bias resistors are inside the network that omn solves.
+     - omn, stab_s, stab_x, wake_s, wake_x
+   * - P1
+     - .ac and the Z matrix start from a DC operating point in which a
+       clocked pump is idle, so every AC bench would see a common-source drain
+       of 0.23 V at tt and 0.035 V at ss_hot, a state the chip never has.
+     - blocking
+     - vc_main is a DC level from vdd_io. There is no pump.
+     - ac_s, ac_x, stab_s, stab_x at every corner, quiescent (vc_main)
+   * - P2
+     - A replica at the S-state density leaves vc_main near vdd_pa in S
+       (1.47 V at tt), and the class AB peaks then starve the common source.
+     - blocking
+     - The replica runs near threshold on a fixed stack, so vc_main is the
+       same in both bands.
+     - comp_s (pae_s, peaks), quiescent (vc_main in each state)
+   * - P3
+     - A lift added after fc arrives 30 to 48 ns late, and a repeated fc on a
+       band change would pull vc_main down again.
+     - margin
+     - The vdd_io feed brings vc_main to its level inside fc and the replica
+       diode stops it.
+     - wake_s, wake_x (wake rows, vc_main peak and value at the end of fc),
+       chain
+   * - P4
+     - The bench table summed to 258 CPU minutes before any extraction, and a
+       short transient per comp level restarts from a non-DC state.
+     - blocking
+     - One transient a comp bench, quiescent at tt only with its samples, pd at
+       ff_hot only, about 205 CPU minutes in all.
+     - CI run time, bench times in the README
+   * - P5
+     - A two-phase pump's ripple sits at 200 MHz, which a spur check at
+       100 MHz offsets would miss.
+     - margin
+     - No clock reaches the RF path, because there is no pump.
+     - nothing needed
+   * - P6
+     - A lift rectified from the drains is referred to vdd_pa and grows with
+       the swing. The best case gave 19.2 % PAE at tt, 13.6 % at ss_hot and
+       1.61 V across the sg13_lv drain at ff_cold.
+     - blocking
+     - A DC level from vdd_io that is high at ss_hot and low at ff_cold.
+     - comp_s at every corner (pae_s, peaks)
+   * - V1
+     - A replica at the stage's density gives its highest level when hot,
+       where the sg13_hv threshold is lowest, so an off common source's drain
+       reached 1.40 to 1.49 V at ss_hot and ff_hot.
+     - blocking
+     - A replica near threshold (about 1 uA/um) on a stack of about 0.95 V
+       keeps vc_main minus the threshold constant over the corners.
+     - device peaks of comp_s and comp_x at every corner, quiescent (vc_main)
+   * - V2
+     - Charging the common-gate pair from vss to its level from 0.15 mA takes
+       29 ns, and a timed pull-up sized for ss_hot drives vc_main toward
+       vdd_io at ff_cold.
+     - blocking
+     - vc_main rests at vdd_pa while asleep, so the wake step is 0.15 to
+       0.5 V, fed by a 0.4 mA sg13_hv source whose excess the replica diode
+       takes. There is no timed pulse.
+     - wake_s, wake_x at every corner (vc_main peak and value at the end of fc)
+   * - V3
+     - With vdd_io and vdd_pa up and vdd at 0, a level shifter's latch takes a
+       state set by mismatch, and a released clamp lets vc_main charge with no
+       level to stop it.
+     - hidden
+     - The switch that holds vc_main at vdd_pa is on by default and released
+       only by an active enable from the vdd side, and the vdd_io feed is off
+       unless enabled.
+     - crossings record (vdd absent), startup
+   * - V4
+     - The CI sum left out the planted faults and gb_core's own configuration,
+       27 minutes on eight cores before the extracted core.
+     - margin
+     - Faults are aimed at short benches and the sum holds them (about 225 CPU
+       minutes).
+     - CI run time
 
 The reviewers found sound: quiescent power (58 mW in S, 77 mW in X), the PAE
 arithmetic, the wake-up sum, S1's on-resistance and its off-state bias under full

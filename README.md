@@ -16,10 +16,21 @@ CMOS Power Amplifier for High-Resolution Radar Transceivers" (Section II).
               |                                        |
  rfin --[balun]--[gb_driver]--[xfmr_is]--[gb_main]--[xfmr_out: outer, inner turn, secondary]-- rfout
    50 ohm       LV/LV cascode  |  vb_main  LV/HV cascode   |  S1 (gb_s1)  |  C2 + S2 (gb_s2)
-                  | src_drv    |           | src_main      ct_pa
-                [trap]      [gb_bias] <-- bias_en, fc, drv_hi         [trap]  [trap]
- en, band, clk, rst_n --> [gb_ctrl] --> [gb_swdrv: level shifters] --> switch gates and channels
+                  | src_drv    |           | src_main  vc_main (about 1.8 V)
+                [trap]      [gb_bias] <-- vdd_io 3.3 V           [trap]  [trap]
+ en, band, clk, rst_n --> [gb_ctrl] --> [gb_swdrv: level shifters] --> switch gates and channels,
+                                                                        vdd_pa- and vdd_io-side enables
 ```
+
+The main stage's common gate takes its gate bias (vc_main) from the chip's 3.3 V I/O
+rail. Under a 1.5 V gate the sg13_hv common gate needs about 1.1 V of Vgs, which would
+leave the sg13_lv common source below it about 0.37 V and compress the stage at its
+cascode node. A diode-connected sg13_hv replica of the common gate, run near its
+threshold on a fixed stack and fed from vdd_io, puts vc_main about 1.8 V and makes it
+follow the sg13_hv threshold over corners, so an off common source's drain stays near
+1.15 V. vc_main must be a DC level, because ngspice's AC analyses (and the chip's own
+operating point) have no clocked pump or rectified lift to rely on. Asleep, vc_main is
+held at vdd_pa by a switch that is on by default, and nothing on vdd_io conducts.
 
 ## Results
 
@@ -90,6 +101,7 @@ response rises above its 8.5 GHz gain.
 | rfout | output | RF output, single ended, 50 ohm |
 | vdd | supply | 1.2 V: driver, bias, controller, level-shifter inputs |
 | vdd_pa | supply | 1.5 V: main stage, switch drivers |
+| vdd_io | supply | 3.3 V, the chip's I/O rail: gate bias of the main stage's common gate only (about 0.4 mA awake, none asleep) |
 | vss | ground | package ground through four bond wires |
 | clk | input | 100 MHz reference clock |
 | rst_n | input | asynchronous reset, active low, released synchronously |
