@@ -82,6 +82,43 @@ RF chain
 - Widening the common gate back to 600 um brought stab_s to K 0.90 through the main
   stage's gate common mode at 6.8 GHz. The damper at the interstage centre tap went
   from 10 ohm to 5 ohm (K 1.60).
+- The main stage was resized to 2 x 300 um / 0.13 um under 2 x 600 um / 0.45 um for
+  class AB in S. Figures marked scratch below come from copies of the signoff decks
+  with vc_main and vb_main driven from DC sources (1.82 V at tt, 1.77 V at ff_cold,
+  1.87 V at ss_hot, and about 3.5 mA or 20 mA a side), because gb_bias still holds
+  vc_main at vdd_pa and sets one current.
+- The old S2 (0.1 pF in series with 2 x 1000 um) moved C2 by 27 fF at 3 GHz (an AC
+  run of gb_s1 and gb_s2 alone at tt). The switched part is now a 0.63 pF cap_cmim
+  under 2 x 1600 um, which steps the shunt capacitance by 427 fF (omn at tt) with a
+  branch Q of 22 at 3 GHz. The off stack keeps about 0.22 pF and loses about 2 mS at
+  8.5 GHz in its junctions whatever its gate and channel resistors are (2 to 100
+  kohm gave the same figure), so Q above 20 and a cap several times the off stack
+  cannot both be had with a 1.5 V gate. We kept Q.
+- A network solved for 125 ohm in S with the inner turn at k 0.3 gives up X-state
+  efficiency: 40 % against 61 % for the old network (omn at tt), which costs about
+  2 dB of X gain. The X drain load came down to about 80 ohm, which also suits the
+  class A current there.
+- S1's channel-bias resistors (300 ohm from each terminal) sit across the open inner
+  turn in S and cost about 4 points of network efficiency in a lumped model of the
+  network. They were raised to 600 ohm (about 2 points, 6 ns with the DC blocks).
+- At 3.5 mA a side the S gain was 7.0 dB (scratch ac_s at tt). The 200 ohm across
+  the main gates loaded the interstage, and with the smaller common source the
+  interstage's S mode had moved to 3.7 GHz. 580 ohm across the gates, 0.15 pF beside
+  them and a 6.0 nH interstage secondary bring it to 14.1 dB with the X state's own
+  S-band response 5.4 dB under its 8.5 GHz gain (scratch ac_s and ac_x at tt).
+- The main stage's common-mode two-port had K of 0.08 at 7.2 GHz (scratch stab_x at
+  ff_cold). A common-mode probe showed the cascode node and vc_main resonating,
+  and neither a larger, a smaller nor a damped vc_main decoupling fixed it. Each
+  common gate now takes vc_main through about 470 ohm, with 5 pF between the two
+  gates for the differential mode, which gives K 1.79. The centre-tap damper of the
+  interstage went from 2.4 pF to 1.2 pF on the way.
+- The driver's common-mode two-port then had K of 0.99 at 8.45 GHz (scratch stab_x at
+  ff_cold). Half of the vdd decoupling, which carries the interstage centre tap,
+  now returns through about 3 ohm (K 1.45).
+- The omn bench carried four copies of gb_bias and gb_swdrv. Once vdd_io reached them
+  its operating point failed in gmin and source stepping, and the transient operating
+  point had not finished after 40 minutes at tt. omn now drives the core's switch and
+  bias pins through 500 ohm and 100 ohm, and runs in seconds.
 
 Controller and benches
 ----------------------

@@ -20,7 +20,11 @@ xw_vss3 vss gnd gb_bondwire l=1n
 xw_vss4 vss gnd gb_bondwire l=1n
 
 * ON-CHIP DECOUPLING
-xdec_vdd vdd_chip vss cap_cmim w=100e-6 l=100e-6 m=2
+xdec_vdd vdd_chip vss cap_cmim w=100e-6 l=100e-6 m=1
+* Half of the vdd decoupling returns through 3 ohm, because the interstage centre tap sits
+* on vdd_chip and the undamped decoupling left the driver's common mode with K below 1 at 8.5 GHz.
+xdec_vdd_damp vdd_chip vdd_damp cap_cmim w=100e-6 l=100e-6 m=1
+xr_vdd_damp vdd_damp vss vss rppd w=80e-6 l=0.65e-6 m=1 b=0
 xdec_pa ct_pa vss cap_cmim w=100e-6 l=100e-6 m=2
 xdec_pa_quiet vdd_pa_quiet vss cap_cmim w=100e-6 l=100e-6 m=1
 xdec_io vdd_io_chip vss cap_cmim w=50e-6 l=50e-6 m=1
@@ -48,13 +52,13 @@ xbalun pad_in vss drv_gp drv_gn vb_drv gb_balun lp=2.1n ls=4.8n k=0.7
 
 * DRIVER AND INTERSTAGE
 xdrv drv_gp drv_gn drv_dp drv_dn vc_drv src_drv vss gb_driver
-xis drv_dp drv_dn vdd_chip main_gp main_gn sct_main gb_xfmr_is lp=2.45n ls=5.2n k=0.7
+xis drv_dp drv_dn vdd_chip main_gp main_gn sct_main gb_xfmr_is lp=2.45n ls=6.0n k=0.7
 
 * MAIN GATE COMMON-MODE DAMPING
-* The secondary centre tap is fed through 20 ohm and loaded by 2.4 pF in series with
-* 5 ohm, because the undamped gate common mode of the main stage has K below 1 near 6.8 GHz.
+* The secondary centre tap is fed through 20 ohm and loaded by 1.2 pF in series with
+* 5 ohm, because the undamped gate common mode of the main stage has K below 1 near 7 GHz.
 xr_sct sct_main vb_main vss rppd w=10e-6 l=0.65e-6 m=1 b=0
-xc_sct sct_main sct_damp cap_cmim w=40e-6 l=40e-6 m=1
+xc_sct sct_main sct_damp cap_cmim w=28e-6 l=28e-6 m=1
 xr_sct_damp sct_damp vss vss rppd w=40e-6 l=0.65e-6 m=1 b=0
 
 * MAIN STAGE, SWITCHES AND TRAPS
@@ -62,9 +66,9 @@ xcore main_gp main_gn main_dp main_dn ia ib sec vc_main src_main ct_pa src_drv
 + pad_tdrv pad_tmain pad_tct s1_g s1_ch s2_g s2_ch vss gb_core
 
 * OUTPUT NETWORK AND RF OUTPUT
-* The outer primary was doubled with the narrower common gate. Its smaller drain capacitance
-* needs the larger inductance at 8.5 GHz, and the higher load suits its lower knee current.
-xout main_dp main_dn ct_pa ia ib sec vss gb_xfmr_out lo=2.27n li=0.5n l2=3.13n ko=0.7 ki=0.11 limb=30p
+* Solved with both switches in place for about 125 ohm differential, resistive, at the
+* drains in S and about 80 ohm in X. The inner turn sits at the 0.3 coupling limit.
+xout main_dp main_dn ct_pa ia ib sec vss gb_xfmr_out lo=1.62n li=1.20n l2=2.30n ko=0.7 ki=0.3 limb=30p
 xpad_out sec bondpad size=80u shape=0 padtype=0
 xcpad_out sec vss cparasitic C=87f
 xw_out sec rfout gb_bondwire l=0.6n

@@ -3,7 +3,7 @@
 * which together hold Q flat across both bands.
 * The inner turn is coupled at ki to the outer primary and to the secondary. With S1 closed
 * it is a shorted turn, so ki must stay at 0.3 or below to keep the X-state loss down.
-.subckt gb_xfmr_out dp dn ct ia ib sp sn lo=2.27n li=0.5n l2=3.13n ko=0.7 ki=0.11 limb=30p
+.subckt gb_xfmr_out dp dn ct ia ib sp sn lo=1.62n li=1.20n l2=2.30n ko=0.7 ki=0.3 limb=30p
 .param loh={lo/2}
 .param lih={li/2}
 .param kos={ko/sqrt(2)}

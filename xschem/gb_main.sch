@@ -12,13 +12,13 @@ C {ipin.sym} -200 -320 0 0 {name=p5 lab=vc_main}
 C {iopin.sym} -200 -300 0 0 {name=p6 lab=src_main}
 C {iopin.sym} -200 -280 0 0 {name=p7 lab=ct_pa}
 C {iopin.sym} -200 -260 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=0.13u w=450u ng=90 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=0.13u w=300u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=xp}
 C {lab_pin.sym} 220 30 0 1 {name=l10 lab=src_main}
 C {lab_pin.sym} 180 0 0 0 {name=l11 lab=inp}
 C {lab_pin.sym} 220 0 0 1 {name=l12 lab=vss}
-T {about 19 mA a side. 450 um loads the interstage secondary less at 8.5 GHz. 5 um fingers as in the bias replica.} 160 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.13u w=450u ng=90 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {300 um, 5 um fingers as in the bias replica. Class AB near 3.5 mA a side in S keeps the drain near 0.9 V under a 1.8 V common gate.} 160 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.13u w=300u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l13 lab=xn}
 C {lab_pin.sym} 420 30 0 1 {name=l14 lab=src_main}
 C {lab_pin.sym} 380 0 0 0 {name=l15 lab=inn}
@@ -26,26 +26,26 @@ C {lab_pin.sym} 420 0 0 1 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M3 l=0.45u w=600u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l17 lab=dp}
 C {lab_pin.sym} 620 30 0 1 {name=l18 lab=xp}
-C {lab_pin.sym} 580 0 0 0 {name=l19 lab=vc_main}
+C {lab_pin.sym} 580 0 0 0 {name=l19 lab=cgp}
 C {lab_pin.sym} 620 0 0 1 {name=l20 lab=vss}
 T {600 um. The capacitance of the common-gate node takes much of the signal current at 8.5 GHz, and 800 um passed only 37 % of it to the drain. 400 um passed about 65 %, but its knee of about 20 mA at tt sat near the quiescent current and compressed the S band early. 10 um fingers as in the replica.} 560 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=M4 l=0.45u w=600u ng=60 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l21 lab=dn}
 C {lab_pin.sym} 820 30 0 1 {name=l22 lab=xn}
-C {lab_pin.sym} 780 0 0 0 {name=l23 lab=vc_main}
+C {lab_pin.sym} 780 0 0 0 {name=l23 lab=cgn}
 C {lab_pin.sym} 820 0 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C1 model=cap_cmim w=13e-6 l=13e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C1 model=cap_cmim w=16.1e-6 l=16.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 1 {name=l25 lab=dp}
 C {lab_pin.sym} 1000 30 0 1 {name=l26 lab=dn}
-T {C1 beside the drain capacitance, 0.25 pF} 960 60 0 0 0.2 0.2 {}
+T {0.39 pF, completes the primary tuning of the output network with the drain capacitance} 960 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C2 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 1 {name=l27 lab=vc_main}
 C {lab_pin.sym} 1200 30 0 1 {name=l28 lab=vss}
 T {cascode gate decoupling, 5 pF} 1160 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=R2 w=2e-6 l=1.4e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 1400 0 0 0 {name=R2 w=2e-6 l=4.2e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 1400 -30 0 1 {name=l29 lab=inp}
 C {lab_pin.sym} 1400 30 0 1 {name=l30 lab=inn}
-T {200 ohm damps the negative input conductance near 3 GHz} 1360 140 0 0 0.2 0.2 {}
+T {580 ohm damps the negative input conductance near 3 GHz. 200 ohm held the S gain under 9 dB at the class AB current.} 1360 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C3 w=70.7e-6 l=70.7e-6 m=4 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 1 {name=l31 lab=ct_pa}
 C {lab_pin.sym} 1600 30 0 1 {name=l32 lab=damp}
@@ -68,3 +68,18 @@ C {lab_pin.sym} 2400 30 0 1 {name=l40 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2600 0 0 0 {name=C7 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 2600 -30 0 1 {name=l41 lab=xn}
 C {lab_pin.sym} 2600 30 0 1 {name=l42 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2800 0 0 0 {name=C8 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2800 -30 0 1 {name=l43 lab=inp}
+C {lab_pin.sym} 2800 30 0 1 {name=l44 lab=inn}
+T {0.15 pF restores the gate capacitance that the interstage was tuned with, which puts its S mode back at 3 GHz} 2760 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3000 0 0 0 {name=R3 w=0.5e-6 l=0.65e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 3000 -30 0 1 {name=l45 lab=vc_main}
+C {lab_pin.sym} 3000 30 0 1 {name=l46 lab=cgp}
+T {about 470 ohm to each common gate. The common mode of the gates sees the resistor and the differential mode sees C9, which took K of the common-mode two-port at ff_cold from 0.08 to 1.8 near 7.2 GHz.} 2960 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3200 0 0 0 {name=R4 w=0.5e-6 l=0.65e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 3200 -30 0 1 {name=l47 lab=vc_main}
+C {lab_pin.sym} 3200 30 0 1 {name=l48 lab=cgn}
+C {sg13g2_pr/cap_cmim.sym} 3400 0 0 0 {name=C9 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 3400 -30 0 1 {name=l49 lab=cgp}
+C {lab_pin.sym} 3400 30 0 1 {name=l50 lab=cgn}
+T {differential decoupling of the common gates, 5 pF} 3360 60 0 0 0.2 0.2 {}

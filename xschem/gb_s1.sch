@@ -27,14 +27,14 @@ C {sg13g2_pr/rppd.sym} 800 0 0 0 {name=R1 w=2e-6 l=4e-6 model=rppd spiceprefix=X
 C {lab_pin.sym} 800 -30 0 1 {name=l14 lab=g}
 C {lab_pin.sym} 800 30 0 1 {name=l15 lab=gate}
 T {gate feed, 550 ohm} 760 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R2 w=2e-6 l=2.2e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 1000 0 0 0 {name=R2 w=2e-6 l=4.4e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 1000 -30 0 1 {name=l16 lab=ch}
 C {lab_pin.sym} 1000 30 0 1 {name=l17 lab=x}
-T {channel bias, 300 ohm} 960 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R3 w=2e-6 l=2.2e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+T {channel bias, 600 ohm. Across the open inner turn in S the pair costs about 2 points of network efficiency, 300 ohm cost 4.} 960 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R3 w=2e-6 l=4.4e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 1200 -30 0 1 {name=l18 lab=ch}
 C {lab_pin.sym} 1200 30 0 1 {name=l19 lab=y}
-T {channel bias, 300 ohm} 1160 60 0 0 0.2 0.2 {}
+T {channel bias, 600 ohm, 6 ns with the DC block} 1160 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 1 {name=l20 lab=x}
 C {lab_pin.sym} 1400 30 0 1 {name=l21 lab=vss}
