@@ -119,6 +119,16 @@ RF chain
   its operating point failed in gmin and source stepping, and the transient operating
   point had not finished after 40 minutes at tt. omn now drives the core's switch and
   bias pins through 500 ohm and 100 ohm, and runs in seconds.
+- S-band PAE at 1 dB compression reached 12.7 % at 8.0 dBm (scratch comp_s at tt,
+  finer input steps near compression, all three rails, 0.4 mA of vdd_io added for
+  the vc_main feed). At the compression level the common-source drain fell to
+  0.21 V with 0.28 V left across the common gate at the current peak, so the stack
+  sets the knee rather than the load. A network for 150 ohm gave 12.0 % and
+  vc_main at 1.92 V gave 13.4 % (both scratch comp_s at tt).
+- In X the driver drains reach 1.58 V at the compression point (scratch comp_x at
+  tt, -1.2 dBm OP1dB), because the interstage passes the main gates 11 dB less than
+  the driver's drain voltage at 8.5 GHz. Interstage coupling of 0.8 halved that loss
+  but took the X gain to 10.9 dB, so it was not kept.
 
 Controller and benches
 ----------------------
