@@ -12,13 +12,13 @@ C {ipin.sym} -200 -320 0 0 {name=p5 lab=vc_main}
 C {iopin.sym} -200 -300 0 0 {name=p6 lab=src_main}
 C {iopin.sym} -200 -280 0 0 {name=p7 lab=ct_pa}
 C {iopin.sym} -200 -260 0 0 {name=p8 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=0.13u w=450u ng=90 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=0.13u w=300u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l9 lab=xp}
 C {lab_pin.sym} 220 30 0 1 {name=l10 lab=src_main}
 C {lab_pin.sym} 180 0 0 0 {name=l11 lab=inp}
 C {lab_pin.sym} 220 0 0 1 {name=l12 lab=vss}
 T {about 19 mA a side. 450 um loads the interstage secondary less at 8.5 GHz. 5 um fingers as in the bias replica.} 160 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.13u w=450u ng=90 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.13u w=300u ng=60 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l13 lab=xn}
 C {lab_pin.sym} 420 30 0 1 {name=l14 lab=src_main}
 C {lab_pin.sym} 380 0 0 0 {name=l15 lab=inn}
