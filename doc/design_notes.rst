@@ -28,6 +28,22 @@ Bias network
   at 1.5 V and 1.2 V. Both are gated at the vdd_pa level.
 - A 10 um sg13_hv sink switch left its sg13_lv sink at 0.27 V (current 9 % low).
   The switch was widened and the sinks lengthened to 1 um.
+- A stack of one sg13_lv diode and an rppd resistor under the vc_main replica
+  moved from 0.85 V at ss_cold to 1.23 V at ff_hot (DC runs of gb_bias with
+  gb_main at each corner), because the reference current it carries grows 2.6 times
+  from ss_cold to ff_hot and the resistor turns that into volts. The stack is now
+  two sg13_lv diodes, whose drop under that current barely moves with temperature.
+  It sits at 0.92 to 1.04 V, and the rest of the spread follows the sg13_lv
+  threshold (high at ss, low at ff).
+- The vdd_io mirror at 1:8 from a 50 uA sink gave 0.49 mA instead of 0.4 mA,
+  because its output stands about 0.5 V further from its source than the diode.
+  The output has 13 fingers.
+- With the main current set by band, a fast-charge copy at twice the replica
+  brought vb_main to only 0.60 V of its 0.75 V at the end of fc in X, and wake_x
+  took 89.1 ns at tt (signoff sim wake_x). The charge current runs through the
+  level-shift resistor, whose value the S state had raised. The fast copy is now
+  four times the replica with a quarter of the resistor, and vb_main is within
+  12 mV of its level when fc ends (scratch copy of wake_x at tt).
 
 RF chain
 --------

@@ -376,149 +376,253 @@ C {lab_pin.sym} 4480 1620 0 0 {name=l244 sig_type=std_logic lab=bias_en_b}
 C {lab_pin.sym} 4520 1650 0 1 {name=l245 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4520 1620 0 1 {name=l246 sig_type=std_logic lab=vss}
 T {MAIN CURRENT (VDD_PA)} 5360 -120 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5400 0 0 0 {name=MHPM l=0.4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5420 -30 0 1 {name=l247 sig_type=std_logic lab=vdd_pa}
-C {lab_pin.sym} 5380 0 0 0 {name=l248 sig_type=std_logic lab=pgate_main}
-C {lab_pin.sym} 5420 30 0 1 {name=l249 sig_type=std_logic lab=pgate_main}
-C {lab_pin.sym} 5420 0 0 1 {name=l250 sig_type=std_logic lab=vdd_pa}
-T {100 uA} 5460 -20 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5400 0 0 0 {name=MHPM l=0.4u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5420 -30 0 1 {name=l3001 sig_type=std_logic lab=vdd_pa}
+C {lab_pin.sym} 5380 0 0 0 {name=l3002 sig_type=std_logic lab=pgate_main}
+C {lab_pin.sym} 5420 30 0 1 {name=l3003 sig_type=std_logic lab=pgate_main}
+C {lab_pin.sym} 5420 0 0 1 {name=l3004 sig_type=std_logic lab=vdd_pa}
+T {125 uA in S, 375 uA in X} 5460 -20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5400 180 0 0 {name=MHUM l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5420 150 0 1 {name=l251 sig_type=std_logic lab=vdd_pa}
-C {lab_pin.sym} 5380 180 0 0 {name=l252 sig_type=std_logic lab=en_pa}
-C {lab_pin.sym} 5420 210 0 1 {name=l253 sig_type=std_logic lab=pgate_main}
-C {lab_pin.sym} 5420 180 0 1 {name=l254 sig_type=std_logic lab=vdd_pa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5400 360 0 0 {name=MHSM l=0.4u w=85u ng=17 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5420 330 0 1 {name=l255 sig_type=std_logic lab=vdd_pa}
-C {lab_pin.sym} 5380 360 0 0 {name=l256 sig_type=std_logic lab=pgate_main}
-C {lab_pin.sym} 5420 390 0 1 {name=l257 sig_type=std_logic lab=rep_main_top}
-C {lab_pin.sym} 5420 360 0 1 {name=l258 sig_type=std_logic lab=vdd_pa}
-T {425 uA, replica plus level shift} 5460 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5400 540 0 0 {name=MHFM l=0.4u w=170u ng=34 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5420 510 0 1 {name=l259 sig_type=std_logic lab=vdd_pa}
-C {lab_pin.sym} 5380 540 0 0 {name=l260 sig_type=std_logic lab=pgate_main_fast}
-C {lab_pin.sym} 5420 570 0 1 {name=l261 sig_type=std_logic lab=fast_main_top}
-C {lab_pin.sym} 5420 540 0 1 {name=l262 sig_type=std_logic lab=vdd_pa}
-T {2x MHSM, fast copy} 5460 520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5400 720 0 0 {name=MHPMF l=0.4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5420 690 0 1 {name=l263 sig_type=std_logic lab=vdd_pa}
-C {lab_pin.sym} 5380 720 0 0 {name=l264 sig_type=std_logic lab=pgate_main_fast}
-C {lab_pin.sym} 5420 750 0 1 {name=l265 sig_type=std_logic lab=pgate_main_fast}
-C {lab_pin.sym} 5420 720 0 1 {name=l266 sig_type=std_logic lab=vdd_pa}
+C {lab_pin.sym} 5420 150 0 1 {name=l3005 sig_type=std_logic lab=vdd_pa}
+C {lab_pin.sym} 5380 180 0 0 {name=l3006 sig_type=std_logic lab=en_pa}
+C {lab_pin.sym} 5420 210 0 1 {name=l3007 sig_type=std_logic lab=pgate_main}
+C {lab_pin.sym} 5420 180 0 1 {name=l3008 sig_type=std_logic lab=vdd_pa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5400 360 0 0 {name=MHSM l=0.4u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5420 330 0 1 {name=l3009 sig_type=std_logic lab=vdd_pa}
+C {lab_pin.sym} 5380 360 0 0 {name=l3010 sig_type=std_logic lab=pgate_main}
+C {lab_pin.sym} 5420 390 0 1 {name=l3011 sig_type=std_logic lab=rep_main_top}
+C {lab_pin.sym} 5420 360 0 1 {name=l3012 sig_type=std_logic lab=vdd_pa}
+T {1:1, replica plus level-shift current} 5460 340 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5400 540 0 0 {name=MHFM l=0.4u w=320u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5420 510 0 1 {name=l3013 sig_type=std_logic lab=vdd_pa}
+C {lab_pin.sym} 5380 540 0 0 {name=l3014 sig_type=std_logic lab=pgate_main_fast}
+C {lab_pin.sym} 5420 570 0 1 {name=l3015 sig_type=std_logic lab=fast_main_top}
+C {lab_pin.sym} 5420 540 0 1 {name=l3016 sig_type=std_logic lab=vdd_pa}
+T {4x MHSM, fast copy} 5460 520 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5400 720 0 0 {name=MHPMF l=0.4u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5420 690 0 1 {name=l3017 sig_type=std_logic lab=vdd_pa}
+C {lab_pin.sym} 5380 720 0 0 {name=l3018 sig_type=std_logic lab=pgate_main_fast}
+C {lab_pin.sym} 5420 750 0 1 {name=l3019 sig_type=std_logic lab=pgate_main_fast}
+C {lab_pin.sym} 5420 720 0 1 {name=l3020 sig_type=std_logic lab=vdd_pa}
 T {own diode, so no switch drops the fast current} 5460 700 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5400 900 0 0 {name=MHUMF l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5420 870 0 1 {name=l267 sig_type=std_logic lab=vdd_pa}
-C {lab_pin.sym} 5380 900 0 0 {name=l268 sig_type=std_logic lab=fc_pa}
-C {lab_pin.sym} 5420 930 0 1 {name=l269 sig_type=std_logic lab=pgate_main_fast}
-C {lab_pin.sym} 5420 900 0 1 {name=l270 sig_type=std_logic lab=vdd_pa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5400 1080 0 0 {name=MHKMF l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5420 1050 0 1 {name=l271 sig_type=std_logic lab=pgate_main_fast}
-C {lab_pin.sym} 5380 1080 0 0 {name=l272 sig_type=std_logic lab=fc_pa}
-C {lab_pin.sym} 5420 1110 0 1 {name=l273 sig_type=std_logic lab=sink_main_fast}
-C {lab_pin.sym} 5420 1080 0 1 {name=l274 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5400 1260 0 0 {name=MNKMF l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5420 1230 0 1 {name=l275 sig_type=std_logic lab=sink_main_fast}
-C {lab_pin.sym} 5380 1260 0 0 {name=l276 sig_type=std_logic lab=nsink_fast}
-C {lab_pin.sym} 5420 1290 0 1 {name=l277 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 5420 1260 0 1 {name=l278 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5420 870 0 1 {name=l3021 sig_type=std_logic lab=vdd_pa}
+C {lab_pin.sym} 5380 900 0 0 {name=l3022 sig_type=std_logic lab=fc_pa}
+C {lab_pin.sym} 5420 930 0 1 {name=l3023 sig_type=std_logic lab=pgate_main_fast}
+C {lab_pin.sym} 5420 900 0 1 {name=l3024 sig_type=std_logic lab=vdd_pa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5400 1080 0 0 {name=MHKMF l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 1050 0 1 {name=l3025 sig_type=std_logic lab=pgate_main_fast}
+C {lab_pin.sym} 5380 1080 0 0 {name=l3026 sig_type=std_logic lab=fc_pa}
+C {lab_pin.sym} 5420 1110 0 1 {name=l3027 sig_type=std_logic lab=sink_main_fast}
+C {lab_pin.sym} 5420 1080 0 1 {name=l3028 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 1260 0 0 {name=MNKMF l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 1230 0 1 {name=l3029 sig_type=std_logic lab=sink_main_fast}
+C {lab_pin.sym} 5380 1260 0 0 {name=l3030 sig_type=std_logic lab=nsink_fast}
+C {lab_pin.sym} 5420 1290 0 1 {name=l3031 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5420 1260 0 1 {name=l3032 sig_type=std_logic lab=vss}
 T {as MNKM} 5460 1240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5400 1440 0 0 {name=MHKM l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5420 1410 0 1 {name=l279 sig_type=std_logic lab=pgate_main}
-C {lab_pin.sym} 5380 1440 0 0 {name=l280 sig_type=std_logic lab=en_pa}
-C {lab_pin.sym} 5420 1470 0 1 {name=l281 sig_type=std_logic lab=sink_main}
-C {lab_pin.sym} 5420 1440 0 1 {name=l282 sig_type=std_logic lab=vss}
-T {keeps vdd_pa off the lv sink} 5460 1420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5400 1620 0 0 {name=MNKM l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5420 1590 0 1 {name=l283 sig_type=std_logic lab=sink_main}
-C {lab_pin.sym} 5380 1620 0 0 {name=l284 sig_type=std_logic lab=nsink}
-C {lab_pin.sym} 5420 1650 0 1 {name=l285 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 5420 1620 0 1 {name=l286 sig_type=std_logic lab=vss}
-T {100 uA} 5460 1600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5400 1800 0 0 {name=MHVM l=0.4u w=100u ng=10 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 5420 1770 0 1 {name=l287 sig_type=std_logic lab=vdd_pa}
-C {lab_pin.sym} 5380 1800 0 0 {name=l288 sig_type=std_logic lab=en_pa_b}
-C {lab_pin.sym} 5420 1830 0 1 {name=l289 sig_type=std_logic lab=vc_main}
-C {lab_pin.sym} 5420 1800 0 1 {name=l290 sig_type=std_logic lab=vdd_pa}
-T {charges the cascode gates in a few ns} 5460 1780 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 5400 1980 0 0 {name=MHVN l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5420 1950 0 1 {name=l291 sig_type=std_logic lab=vc_main}
-C {lab_pin.sym} 5380 1980 0 0 {name=l292 sig_type=std_logic lab=en_pa_b}
-C {lab_pin.sym} 5420 2010 0 1 {name=l293 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 5420 1980 0 1 {name=l294 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 1440 0 0 {name=MNKMFX l=1u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 1410 0 1 {name=l3033 sig_type=std_logic lab=sink_main_fast_x}
+C {lab_pin.sym} 5380 1440 0 0 {name=l3034 sig_type=std_logic lab=nsink_fast}
+C {lab_pin.sym} 5420 1470 0 1 {name=l3035 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5420 1440 0 1 {name=l3036 sig_type=std_logic lab=vss}
+T {as MNKMX} 5460 1420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 1620 0 0 {name=MNKMFXS l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 1590 0 1 {name=l3037 sig_type=std_logic lab=sink_main_fast}
+C {lab_pin.sym} 5380 1620 0 0 {name=l3038 sig_type=std_logic lab=drv_hi}
+C {lab_pin.sym} 5420 1650 0 1 {name=l3039 sig_type=std_logic lab=sink_main_fast_x}
+C {lab_pin.sym} 5420 1620 0 1 {name=l3040 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5400 1800 0 0 {name=MHKM l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 1770 0 1 {name=l3041 sig_type=std_logic lab=pgate_main}
+C {lab_pin.sym} 5380 1800 0 0 {name=l3042 sig_type=std_logic lab=en_pa}
+C {lab_pin.sym} 5420 1830 0 1 {name=l3043 sig_type=std_logic lab=sink_main}
+C {lab_pin.sym} 5420 1800 0 1 {name=l3044 sig_type=std_logic lab=vss}
+T {keeps vdd_pa off the lv sinks} 5460 1780 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 1980 0 0 {name=MNKM l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 1950 0 1 {name=l3045 sig_type=std_logic lab=sink_main}
+C {lab_pin.sym} 5380 1980 0 0 {name=l3046 sig_type=std_logic lab=nsink}
+C {lab_pin.sym} 5420 2010 0 1 {name=l3047 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5420 1980 0 1 {name=l3048 sig_type=std_logic lab=vss}
+T {10 units for S, 3.75 mA a side} 5460 1960 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 2160 0 0 {name=MNKMX l=1u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 2130 0 1 {name=l3049 sig_type=std_logic lab=sink_main_x}
+C {lab_pin.sym} 5380 2160 0 0 {name=l3050 sig_type=std_logic lab=nsink}
+C {lab_pin.sym} 5420 2190 0 1 {name=l3051 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 5420 2160 0 1 {name=l3052 sig_type=std_logic lab=vss}
+T {20 more for X, 20 mA a side} 5460 2140 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 2340 0 0 {name=MNKMXS l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5420 2310 0 1 {name=l3053 sig_type=std_logic lab=sink_main}
+C {lab_pin.sym} 5380 2340 0 0 {name=l3054 sig_type=std_logic lab=drv_hi}
+C {lab_pin.sym} 5420 2370 0 1 {name=l3055 sig_type=std_logic lab=sink_main_x}
+C {lab_pin.sym} 5420 2340 0 1 {name=l3056 sig_type=std_logic lab=vss}
 T {MAIN REPLICA} 6260 -120 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 6300 0 0 0 {name=MHRM l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 6320 -30 0 1 {name=l295 sig_type=std_logic lab=rep_main_top}
-C {lab_pin.sym} 6280 0 0 0 {name=l296 sig_type=std_logic lab=vc_main}
-C {lab_pin.sym} 6320 30 0 1 {name=l297 sig_type=std_logic lab=rep_main_mid}
-C {lab_pin.sym} 6320 0 0 1 {name=l298 sig_type=std_logic lab=vss}
-T {1/30 of the main cascode, same 10 um fingers} 6360 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6300 180 0 0 {name=MNRM l=0.13u w=7.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6320 150 0 1 {name=l299 sig_type=std_logic lab=rep_main_mid}
-C {lab_pin.sym} 6280 180 0 0 {name=l300 sig_type=std_logic lab=vb_main_int}
-C {lab_pin.sym} 6320 210 0 1 {name=l301 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 6320 180 0 1 {name=l302 sig_type=std_logic lab=vss}
-T {1/60 of the main input device, 1.5 times its current density} 6360 160 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 6300 360 0 0 {name=RLSM w=1e-6 l=23e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
-C {lab_pin.sym} 6300 330 0 1 {name=l303 sig_type=std_logic lab=rep_main_top}
-C {lab_pin.sym} 6300 390 0 1 {name=l304 sig_type=std_logic lab=vb_main_int}
-T {0.3 V shift keeps MHRM saturated} 6340 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6300 540 0 0 {name=MNLM l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6320 510 0 1 {name=l305 sig_type=std_logic lab=vb_main_int}
-C {lab_pin.sym} 6280 540 0 0 {name=l306 sig_type=std_logic lab=nsink}
-C {lab_pin.sym} 6320 570 0 1 {name=l307 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 6320 540 0 1 {name=l308 sig_type=std_logic lab=vss}
-T {50 uA level-shift current} 6360 520 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 6300 720 0 0 {name=CLM model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6300 690 0 1 {name=l309 sig_type=std_logic lab=vb_main_int}
-C {lab_pin.sym} 6300 750 0 1 {name=l310 sig_type=std_logic lab=vss}
-T {loop compensation} 6340 700 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 6300 900 0 0 {name=RISM w=1e-6 l=3e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
-C {lab_pin.sym} 6300 870 0 1 {name=l311 sig_type=std_logic lab=vb_main_int}
-C {lab_pin.sym} 6300 930 0 1 {name=l312 sig_type=std_logic lab=vb_main}
-T {isolation, 0.85 kohm, 4.3 ns with CDM} 6340 880 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 6300 1080 0 0 {name=RDMM w=10e-6 l=1e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
-C {lab_pin.sym} 6300 1050 0 1 {name=l313 sig_type=std_logic lab=vb_main}
-C {lab_pin.sym} 6300 1110 0 1 {name=l314 sig_type=std_logic lab=dec_main}
-T {damping, about 30 ohm} 6340 1060 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 6300 1260 0 0 {name=CDM model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 6300 1230 0 1 {name=l315 sig_type=std_logic lab=dec_main}
-C {lab_pin.sym} 6300 1290 0 1 {name=l316 sig_type=std_logic lab=vss}
-T {5 pF AC ground} 6340 1240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6300 0 0 0 {name=MHRM l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 6320 -30 0 1 {name=l3057 sig_type=std_logic lab=rep_main_top}
+C {lab_pin.sym} 6280 0 0 0 {name=l3058 sig_type=std_logic lab=vc_main}
+C {lab_pin.sym} 6320 30 0 1 {name=l3059 sig_type=std_logic lab=rep_main_mid}
+C {lab_pin.sym} 6320 0 0 1 {name=l3060 sig_type=std_logic lab=vss}
+T {one 10 um finger, 1/60 of the main cascode} 6360 -20 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6300 180 0 0 {name=MNRM l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6320 150 0 1 {name=l3061 sig_type=std_logic lab=rep_main_mid}
+C {lab_pin.sym} 6280 180 0 0 {name=l3062 sig_type=std_logic lab=vb_main_int}
+C {lab_pin.sym} 6320 210 0 1 {name=l3063 sig_type=std_logic lab=rep_main_src}
+C {lab_pin.sym} 6320 180 0 1 {name=l3064 sig_type=std_logic lab=vss}
+T {one 5 um finger, 1/60 of the main input device} 6360 160 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 6300 360 0 0 {name=RSRM w=6e-6 l=2e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 6300 330 0 1 {name=l3065 sig_type=std_logic lab=rep_main_src}
+C {lab_pin.sym} 6300 390 0 1 {name=l3066 sig_type=std_logic lab=vss}
+T {85 ohm, 120 times the 0.71 ohm of the src_main wires, which carry both sides} 6340 340 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 6300 540 0 0 {name=RLSM w=1e-6 l=36e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 6300 510 0 1 {name=l3067 sig_type=std_logic lab=rep_main_top}
+C {lab_pin.sym} 6300 570 0 1 {name=l3068 sig_type=std_logic lab=vb_main_int}
+T {0.6 V shift in S, 0.35 V in X, keeps MHRM saturated} 6340 520 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6300 720 0 0 {name=MNLM l=1u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6320 690 0 1 {name=l3069 sig_type=std_logic lab=vb_main_int}
+C {lab_pin.sym} 6280 720 0 0 {name=l3070 sig_type=std_logic lab=nsink}
+C {lab_pin.sym} 6320 750 0 1 {name=l3071 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6320 720 0 1 {name=l3072 sig_type=std_logic lab=vss}
+T {37.5 uA level-shift current} 6360 700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6300 900 0 0 {name=MNLMS l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6320 870 0 1 {name=l3073 sig_type=std_logic lab=ls_main}
+C {lab_pin.sym} 6280 900 0 0 {name=l3074 sig_type=std_logic lab=nsink}
+C {lab_pin.sym} 6320 930 0 1 {name=l3075 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 6320 900 0 1 {name=l3076 sig_type=std_logic lab=vss}
+T {25 uA more in S, where the common source sits near 0.9 V} 6360 880 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6300 1080 0 0 {name=MNLMSS l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6320 1050 0 1 {name=l3077 sig_type=std_logic lab=vb_main_int}
+C {lab_pin.sym} 6280 1080 0 0 {name=l3078 sig_type=std_logic lab=drv_hi_b}
+C {lab_pin.sym} 6320 1110 0 1 {name=l3079 sig_type=std_logic lab=ls_main}
+C {lab_pin.sym} 6320 1080 0 1 {name=l3080 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 6300 1260 0 0 {name=CLM model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 6300 1230 0 1 {name=l3081 sig_type=std_logic lab=vb_main_int}
+C {lab_pin.sym} 6300 1290 0 1 {name=l3082 sig_type=std_logic lab=vss}
+T {loop compensation} 6340 1240 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 6300 1440 0 0 {name=RISM w=1e-6 l=3e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 6300 1410 0 1 {name=l3083 sig_type=std_logic lab=vb_main_int}
+C {lab_pin.sym} 6300 1470 0 1 {name=l3084 sig_type=std_logic lab=vb_main}
+T {isolation, 0.85 kohm, 4.3 ns with CDM} 6340 1420 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 6300 1620 0 0 {name=RDMM w=10e-6 l=1e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 6300 1590 0 1 {name=l3085 sig_type=std_logic lab=vb_main}
+C {lab_pin.sym} 6300 1650 0 1 {name=l3086 sig_type=std_logic lab=dec_main}
+T {damping, about 30 ohm} 6340 1600 0 0 0.3 0.3 {}
+C {sg13g2_pr/cap_cmim.sym} 6300 1800 0 0 {name=CDM model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 6300 1770 0 1 {name=l3087 sig_type=std_logic lab=dec_main}
+C {lab_pin.sym} 6300 1830 0 1 {name=l3088 sig_type=std_logic lab=vss}
+T {5 pF AC ground} 6340 1780 0 0 0.3 0.3 {}
 T {MAIN FAST CHARGE} 7160 -120 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7200 0 0 0 {name=MHFC l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 7220 -30 0 1 {name=l317 sig_type=std_logic lab=fast_main_top}
-C {lab_pin.sym} 7180 0 0 0 {name=l318 sig_type=std_logic lab=vc_main}
-C {lab_pin.sym} 7220 30 0 1 {name=l319 sig_type=std_logic lab=fast_main_mid}
-C {lab_pin.sym} 7220 0 0 1 {name=l320 sig_type=std_logic lab=vss}
-T {2x the replica} 7260 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7200 180 0 0 {name=MNFM l=0.13u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 7220 150 0 1 {name=l321 sig_type=std_logic lab=fast_main_mid}
-C {lab_pin.sym} 7180 180 0 0 {name=l322 sig_type=std_logic lab=vb_main}
-C {lab_pin.sym} 7220 210 0 1 {name=l323 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 7220 180 0 1 {name=l324 sig_type=std_logic lab=vss}
-T {2x the replica} 7260 160 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 7200 360 0 0 {name=RLFM w=2e-6 l=23e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
-C {lab_pin.sym} 7200 330 0 1 {name=l325 sig_type=std_logic lab=fast_main_top}
-C {lab_pin.sym} 7200 390 0 1 {name=l326 sig_type=std_logic lab=fast_main_link}
-T {half of RLSM} 7240 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7200 540 0 0 {name=MNLG l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 7220 510 0 1 {name=l327 sig_type=std_logic lab=ls_main_fast}
-C {lab_pin.sym} 7180 540 0 0 {name=l328 sig_type=std_logic lab=nsink_fast}
-C {lab_pin.sym} 7220 570 0 1 {name=l329 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 7220 540 0 1 {name=l330 sig_type=std_logic lab=vss}
-T {100 uA} 7260 520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 7200 720 0 0 {name=MHLGS l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 7220 690 0 1 {name=l331 sig_type=std_logic lab=fast_main_link}
-C {lab_pin.sym} 7180 720 0 0 {name=l332 sig_type=std_logic lab=fc_pa}
-C {lab_pin.sym} 7220 750 0 1 {name=l333 sig_type=std_logic lab=ls_main_fast}
-C {lab_pin.sym} 7220 720 0 1 {name=l334 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 7200 900 0 0 {name=MPLM l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 7220 870 0 1 {name=l335 sig_type=std_logic lab=fast_main_link}
-C {lab_pin.sym} 7180 900 0 0 {name=l336 sig_type=std_logic lab=fc_b}
-C {lab_pin.sym} 7220 930 0 1 {name=l337 sig_type=std_logic lab=vb_main}
-C {lab_pin.sym} 7220 900 0 1 {name=l338 sig_type=std_logic lab=vdd}
-T {link opens ahead of the fast current} 7260 880 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7200 1080 0 0 {name=MNLKM l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 7220 1050 0 1 {name=l339 sig_type=std_logic lab=fast_main_link}
-C {lab_pin.sym} 7180 1080 0 0 {name=l340 sig_type=std_logic lab=fc_buf}
-C {lab_pin.sym} 7220 1110 0 1 {name=l341 sig_type=std_logic lab=vb_main}
-C {lab_pin.sym} 7220 1080 0 1 {name=l342 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 7220 -30 0 1 {name=l3089 sig_type=std_logic lab=fast_main_top}
+C {lab_pin.sym} 7180 0 0 0 {name=l3090 sig_type=std_logic lab=vc_main}
+C {lab_pin.sym} 7220 30 0 1 {name=l3091 sig_type=std_logic lab=fast_main_mid}
+C {lab_pin.sym} 7220 0 0 1 {name=l3092 sig_type=std_logic lab=vss}
+T {4x the replica} 7260 -20 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7200 180 0 0 {name=MNFM l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7220 150 0 1 {name=l3093 sig_type=std_logic lab=fast_main_mid}
+C {lab_pin.sym} 7180 180 0 0 {name=l3094 sig_type=std_logic lab=vb_main}
+C {lab_pin.sym} 7220 210 0 1 {name=l3095 sig_type=std_logic lab=fast_main_src}
+C {lab_pin.sym} 7220 180 0 1 {name=l3096 sig_type=std_logic lab=vss}
+T {4x the replica} 7260 160 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 7200 360 0 0 {name=RSFM w=24e-6 l=2e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 7200 330 0 1 {name=l3097 sig_type=std_logic lab=fast_main_src}
+C {lab_pin.sym} 7200 390 0 1 {name=l3098 sig_type=std_logic lab=vss}
+T {quarter of RSRM} 7240 340 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 7200 540 0 0 {name=RLFM w=4e-6 l=36e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 7200 510 0 1 {name=l3099 sig_type=std_logic lab=fast_main_top}
+C {lab_pin.sym} 7200 570 0 1 {name=l3100 sig_type=std_logic lab=fast_main_link}
+T {quarter of RLSM, so it does not throttle the charge current} 7240 520 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7200 720 0 0 {name=MNLG l=1u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7220 690 0 1 {name=l3101 sig_type=std_logic lab=ls_main_fast}
+C {lab_pin.sym} 7180 720 0 0 {name=l3102 sig_type=std_logic lab=nsink_fast}
+C {lab_pin.sym} 7220 750 0 1 {name=l3103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 7220 720 0 1 {name=l3104 sig_type=std_logic lab=vss}
+T {150 uA, 4x MNLM} 7260 700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7200 900 0 0 {name=MNLGS l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7220 870 0 1 {name=l3105 sig_type=std_logic lab=ls_main_fast_s}
+C {lab_pin.sym} 7180 900 0 0 {name=l3106 sig_type=std_logic lab=nsink_fast}
+C {lab_pin.sym} 7220 930 0 1 {name=l3107 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 7220 900 0 1 {name=l3108 sig_type=std_logic lab=vss}
+T {4x MNLMS} 7260 880 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7200 1080 0 0 {name=MNLGSS l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7220 1050 0 1 {name=l3109 sig_type=std_logic lab=ls_main_fast}
+C {lab_pin.sym} 7180 1080 0 0 {name=l3110 sig_type=std_logic lab=drv_hi_b}
+C {lab_pin.sym} 7220 1110 0 1 {name=l3111 sig_type=std_logic lab=ls_main_fast_s}
+C {lab_pin.sym} 7220 1080 0 1 {name=l3112 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7200 1260 0 0 {name=MHLGS l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 7220 1230 0 1 {name=l3113 sig_type=std_logic lab=fast_main_link}
+C {lab_pin.sym} 7180 1260 0 0 {name=l3114 sig_type=std_logic lab=fc_pa}
+C {lab_pin.sym} 7220 1290 0 1 {name=l3115 sig_type=std_logic lab=ls_main_fast}
+C {lab_pin.sym} 7220 1260 0 1 {name=l3116 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 7200 1440 0 0 {name=MPLM l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 7220 1410 0 1 {name=l3117 sig_type=std_logic lab=fast_main_link}
+C {lab_pin.sym} 7180 1440 0 0 {name=l3118 sig_type=std_logic lab=fc_b}
+C {lab_pin.sym} 7220 1470 0 1 {name=l3119 sig_type=std_logic lab=vb_main}
+C {lab_pin.sym} 7220 1440 0 1 {name=l3120 sig_type=std_logic lab=vdd}
+T {link opens ahead of the fast current} 7260 1420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7200 1620 0 0 {name=MNLKM l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 7220 1590 0 1 {name=l3121 sig_type=std_logic lab=fast_main_link}
+C {lab_pin.sym} 7180 1620 0 0 {name=l3122 sig_type=std_logic lab=fc_buf}
+C {lab_pin.sym} 7220 1650 0 1 {name=l3123 sig_type=std_logic lab=vb_main}
+C {lab_pin.sym} 7220 1620 0 1 {name=l3124 sig_type=std_logic lab=vss}
+T {COMMON-GATE BIAS (VDD_IO)} 8060 -120 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8100 0 0 0 {name=MNKI l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 8120 -30 0 1 {name=l3125 sig_type=std_logic lab=sink_io}
+C {lab_pin.sym} 8080 0 0 0 {name=l3126 sig_type=std_logic lab=nsink}
+C {lab_pin.sym} 8120 30 0 1 {name=l3127 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 8120 0 0 1 {name=l3128 sig_type=std_logic lab=vss}
+T {50 uA} 8160 -20 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8100 180 0 0 {name=MHKI l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 8120 150 0 1 {name=l3129 sig_type=std_logic lab=pgate_io}
+C {lab_pin.sym} 8080 180 0 0 {name=l3130 sig_type=std_logic lab=en_pa}
+C {lab_pin.sym} 8120 210 0 1 {name=l3131 sig_type=std_logic lab=sink_io}
+C {lab_pin.sym} 8120 180 0 1 {name=l3132 sig_type=std_logic lab=vss}
+T {keeps vdd_io off the lv sink} 8160 160 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 8100 360 0 0 {name=MHPI l=0.4u w=10u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 8120 330 0 1 {name=l3133 sig_type=std_logic lab=vdd_io}
+C {lab_pin.sym} 8080 360 0 0 {name=l3134 sig_type=std_logic lab=pgate_io}
+C {lab_pin.sym} 8120 390 0 1 {name=l3135 sig_type=std_logic lab=pgate_io}
+C {lab_pin.sym} 8120 360 0 1 {name=l3136 sig_type=std_logic lab=vdd_io}
+C {sg13g2_pr/sg13_hv_pmos.sym} 8100 540 0 0 {name=MHSI l=0.4u w=65u ng=13 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 8120 510 0 1 {name=l3137 sig_type=std_logic lab=vdd_io}
+C {lab_pin.sym} 8080 540 0 0 {name=l3138 sig_type=std_logic lab=pgate_io}
+C {lab_pin.sym} 8120 570 0 1 {name=l3139 sig_type=std_logic lab=vc_main}
+C {lab_pin.sym} 8120 540 0 1 {name=l3140 sig_type=std_logic lab=vdd_io}
+T {0.4 mA, steps vc_main by 0.5 V into 7 pF in about 9 ns} 8160 520 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8100 720 0 0 {name=MHRC l=0.45u w=400u ng=40 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 8120 690 0 1 {name=l3141 sig_type=std_logic lab=vc_main}
+C {lab_pin.sym} 8080 720 0 0 {name=l3142 sig_type=std_logic lab=vc_main}
+C {lab_pin.sym} 8120 750 0 1 {name=l3143 sig_type=std_logic lab=stack_top}
+C {lab_pin.sym} 8120 720 0 1 {name=l3144 sig_type=std_logic lab=vss}
+T {replica of the main cascode near threshold, 1 uA/um, same 10 um fingers} 8160 700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8100 900 0 0 {name=MNSTK1 l=0.3u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 8120 870 0 1 {name=l3145 sig_type=std_logic lab=stack_top}
+C {lab_pin.sym} 8080 900 0 0 {name=l3146 sig_type=std_logic lab=stack_top}
+C {lab_pin.sym} 8120 930 0 1 {name=l3147 sig_type=std_logic lab=stack_mid}
+C {lab_pin.sym} 8120 900 0 1 {name=l3148 sig_type=std_logic lab=vss}
+T {two diodes of about 0.48 V, whose drop under the reference current barely moves with temperature} 8160 880 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8100 1080 0 0 {name=MNSTK2 l=0.3u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 8120 1050 0 1 {name=l3149 sig_type=std_logic lab=stack_mid}
+C {lab_pin.sym} 8080 1080 0 0 {name=l3150 sig_type=std_logic lab=stack_mid}
+C {lab_pin.sym} 8120 1110 0 1 {name=l3151 sig_type=std_logic lab=stack_bot}
+C {lab_pin.sym} 8120 1080 0 1 {name=l3152 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 8100 1260 0 0 {name=MNSTE l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 8120 1230 0 1 {name=l3153 sig_type=std_logic lab=stack_bot}
+C {lab_pin.sym} 8080 1260 0 0 {name=l3154 sig_type=std_logic lab=bias_en_buf}
+C {lab_pin.sym} 8120 1290 0 1 {name=l3155 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 8120 1260 0 1 {name=l3156 sig_type=std_logic lab=vss}
+T {opens the stack asleep, so vdd_pa drives no current through MHRC} 8160 1240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8100 1440 0 0 {name=MHHS l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 8120 1410 0 1 {name=l3157 sig_type=std_logic lab=vc_main}
+C {lab_pin.sym} 8080 1440 0 0 {name=l3158 sig_type=std_logic lab=hold_g}
+C {lab_pin.sym} 8120 1470 0 1 {name=l3159 sig_type=std_logic lab=vdd_pa}
+C {lab_pin.sym} 8120 1440 0 1 {name=l3160 sig_type=std_logic lab=vss}
+T {holds vc_main at vdd_pa asleep and with vdd absent} 8160 1420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8100 1620 0 0 {name=MHHR l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 8120 1590 0 1 {name=l3161 sig_type=std_logic lab=hold_g}
+C {lab_pin.sym} 8080 1620 0 0 {name=l3162 sig_type=std_logic lab=bias_en_buf}
+C {lab_pin.sym} 8120 1650 0 1 {name=l3163 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 8120 1620 0 1 {name=l3164 sig_type=std_logic lab=vss}
+T {releases MHHS only when bias_en is driven from vdd} 8160 1600 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 8100 1800 0 0 {name=RHG w=0.5e-6 l=100e-6 model=rhigh spiceprefix=X b=0 m=1 body=vss}
+C {lab_pin.sym} 8100 1770 0 1 {name=l3165 sig_type=std_logic lab=vdd_io}
+C {lab_pin.sym} 8100 1830 0 1 {name=l3166 sig_type=std_logic lab=hold_g}
+T {about 270 kohm, 13 uA while awake} 8140 1780 0 0 0.3 0.3 {}
