@@ -44,6 +44,13 @@ Bias network
   level-shift resistor, whose value the S state had raised. The fast copy is now
   four times the replica with a quarter of the resistor, and vb_main is within
   12 mV of its level when fc ends (scratch copy of wake_x at tt).
+- With vdd held at 0 and vdd_pa and vdd_io up, every level shifter in gb_swdrv
+  settled with both latch nodes high, so en_pa and en_pa_b were both at vdd_pa
+  and the vdd_pa-side mirrors were left unclamped. Their leakage lifted vb_main to
+  0.18 V, and the main stage drew 96 uA from vdd_pa at ff_hot (scratch copy of pd
+  with vdd at 0). hold_g, which is high unless bias_en is driven from vdd, now
+  also clamps vb_main and vb_drv to vss, and the same run gives 5.7 uA from vdd_pa
+  and 0.8 uA from vdd_io, with vc_main at vdd_pa.
 
 RF chain
 --------

@@ -626,3 +626,15 @@ C {sg13g2_pr/rhigh.sym} 8100 1800 0 0 {name=RHG w=0.5e-6 l=100e-6 model=rhigh sp
 C {lab_pin.sym} 8100 1770 0 1 {name=l3165 sig_type=std_logic lab=vdd_io}
 C {lab_pin.sym} 8100 1830 0 1 {name=l3166 sig_type=std_logic lab=hold_g}
 T {about 270 kohm, 13 uA while awake} 8140 1780 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8100 1980 0 0 {name=MHCM l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 8120 1950 0 1 {name=l3167 sig_type=std_logic lab=vb_main}
+C {lab_pin.sym} 8080 1980 0 0 {name=l3168 sig_type=std_logic lab=hold_g}
+C {lab_pin.sym} 8120 2010 0 1 {name=l3169 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 8120 1980 0 1 {name=l3170 sig_type=std_logic lab=vss}
+T {with vdd absent the vdd_pa-side enables float high, so hold_g also clamps vb_main} 8160 1960 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8100 2160 0 0 {name=MHCD l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 8120 2130 0 1 {name=l3171 sig_type=std_logic lab=vb_drv}
+C {lab_pin.sym} 8080 2160 0 0 {name=l3172 sig_type=std_logic lab=hold_g}
+C {lab_pin.sym} 8120 2190 0 1 {name=l3173 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 8120 2160 0 1 {name=l3174 sig_type=std_logic lab=vss}
+T {and vb_drv} 8160 2140 0 0 0.3 0.3 {}
