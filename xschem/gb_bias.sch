@@ -415,18 +415,18 @@ C {lab_pin.sym} 5420 1050 0 1 {name=l3025 sig_type=std_logic lab=pgate_main_fast
 C {lab_pin.sym} 5380 1080 0 0 {name=l3026 sig_type=std_logic lab=fc_pa}
 C {lab_pin.sym} 5420 1110 0 1 {name=l3027 sig_type=std_logic lab=sink_main_fast}
 C {lab_pin.sym} 5420 1080 0 1 {name=l3028 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5400 1260 0 0 {name=MNKMF l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 1260 0 0 {name=MNKMF l=1u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5420 1230 0 1 {name=l3029 sig_type=std_logic lab=sink_main_fast}
 C {lab_pin.sym} 5380 1260 0 0 {name=l3030 sig_type=std_logic lab=nsink_fast}
 C {lab_pin.sym} 5420 1290 0 1 {name=l3031 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5420 1260 0 1 {name=l3032 sig_type=std_logic lab=vss}
-T {as MNKM} 5460 1240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5400 1440 0 0 {name=MNKMFX l=1u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {15 units for S, 4x replica plus 8x level shift} 5460 1240 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 1440 0 0 {name=MNKMFX l=1u w=36u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5420 1410 0 1 {name=l3033 sig_type=std_logic lab=sink_main_fast_x}
 C {lab_pin.sym} 5380 1440 0 0 {name=l3034 sig_type=std_logic lab=nsink_fast}
 C {lab_pin.sym} 5420 1470 0 1 {name=l3035 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5420 1440 0 1 {name=l3036 sig_type=std_logic lab=vss}
-T {as MNKMX} 5460 1420 0 0 0.3 0.3 {}
+T {18 more for X} 5460 1420 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5400 1620 0 0 {name=MNKMFXS l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5420 1590 0 1 {name=l3037 sig_type=std_logic lab=sink_main_fast}
 C {lab_pin.sym} 5380 1620 0 0 {name=l3038 sig_type=std_logic lab=drv_hi}
@@ -526,28 +526,28 @@ C {sg13g2_pr/rppd.sym} 7200 360 0 0 {name=RSFM w=24e-6 l=2e-6 model=rppd spicepr
 C {lab_pin.sym} 7200 330 0 1 {name=l3097 sig_type=std_logic lab=fast_main_src}
 C {lab_pin.sym} 7200 390 0 1 {name=l3098 sig_type=std_logic lab=vss}
 T {quarter of RSRM} 7240 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 7200 540 0 0 {name=RLFM w=4e-6 l=36e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rppd.sym} 7200 540 0 0 {name=RLFM w=8e-6 l=36e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 7200 510 0 1 {name=l3099 sig_type=std_logic lab=fast_main_top}
 C {lab_pin.sym} 7200 570 0 1 {name=l3100 sig_type=std_logic lab=fast_main_link}
-T {quarter of RLSM, so it does not throttle the charge current} 7240 520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7200 720 0 0 {name=MNLG l=1u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {eighth of RLSM, so it does not throttle the charge current} 7240 520 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7200 720 0 0 {name=MNLG l=1u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7220 690 0 1 {name=l3101 sig_type=std_logic lab=ls_main_fast}
 C {lab_pin.sym} 7180 720 0 0 {name=l3102 sig_type=std_logic lab=nsink_fast}
 C {lab_pin.sym} 7220 750 0 1 {name=l3103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 7220 720 0 1 {name=l3104 sig_type=std_logic lab=vss}
-T {150 uA, 4x MNLM} 7260 700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7200 900 0 0 {name=MNLGS l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {300 uA, 8x MNLM} 7260 700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7200 900 0 0 {name=MNLGS l=1u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7220 870 0 1 {name=l3105 sig_type=std_logic lab=ls_main_fast_s}
 C {lab_pin.sym} 7180 900 0 0 {name=l3106 sig_type=std_logic lab=nsink_fast}
 C {lab_pin.sym} 7220 930 0 1 {name=l3107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 7220 900 0 1 {name=l3108 sig_type=std_logic lab=vss}
-T {4x MNLMS} 7260 880 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7200 1080 0 0 {name=MNLGSS l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8x MNLMS} 7260 880 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7200 1080 0 0 {name=MNLGSS l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7220 1050 0 1 {name=l3109 sig_type=std_logic lab=ls_main_fast}
 C {lab_pin.sym} 7180 1080 0 0 {name=l3110 sig_type=std_logic lab=drv_hi_b}
 C {lab_pin.sym} 7220 1110 0 1 {name=l3111 sig_type=std_logic lab=ls_main_fast_s}
 C {lab_pin.sym} 7220 1080 0 1 {name=l3112 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 7200 1260 0 0 {name=MHLGS l=0.45u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7200 1260 0 0 {name=MHLGS l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 7220 1230 0 1 {name=l3113 sig_type=std_logic lab=fast_main_link}
 C {lab_pin.sym} 7180 1260 0 0 {name=l3114 sig_type=std_logic lab=fc_pa}
 C {lab_pin.sym} 7220 1290 0 1 {name=l3115 sig_type=std_logic lab=ls_main_fast}
