@@ -41,9 +41,12 @@ Bias network
 - With the main current set by band, a fast-charge copy at twice the replica
   brought vb_main to only 0.60 V of its 0.75 V at the end of fc in X, and wake_x
   took 89.1 ns at tt (signoff sim wake_x). The charge current runs through the
-  level-shift resistor, whose value the S state had raised. The fast copy is now
-  four times the replica with a quarter of the resistor, and vb_main is within
-  12 mV of its level when fc ends (scratch copy of wake_x at tt).
+  level-shift resistor, whose value the S state had raised. With four times the
+  replica and a quarter of the resistor, vb_main came within 12 mV of its level
+  when fc ended (scratch copy of wake_x at tt) and wake_x took 45.6 ns, but wake_s
+  still took 75.6 ns, because the larger S shift left the fast source about 0.1 mA
+  of charge current. The fast level-shift current is now eight times the replica's
+  through an eighth of the resistor, and wake_s takes 56.2 ns at tt.
 - With vdd held at 0 and vdd_pa and vdd_io up, every level shifter in gb_swdrv
   settled with both latch nodes high, so en_pa and en_pa_b were both at vdd_pa
   and the vdd_pa-side mirrors were left unclamped. Their leakage lifted vb_main to
