@@ -28,6 +28,32 @@ Bias network
   at 1.5 V and 1.2 V. Both are gated at the vdd_pa level.
 - A 10 um sg13_hv sink switch left its sg13_lv sink at 0.27 V (current 9 % low).
   The switch was widened and the sinks lengthened to 1 um.
+- A stack of one sg13_lv diode and an rppd resistor under the vc_main replica
+  moved from 0.85 V at ss_cold to 1.23 V at ff_hot (DC runs of gb_bias with
+  gb_main at each corner), because the reference current it carries grows 2.6 times
+  from ss_cold to ff_hot and the resistor turns that into volts. The stack is now
+  two sg13_lv diodes, whose drop under that current barely moves with temperature.
+  It sits at 0.92 to 1.04 V, and the rest of the spread follows the sg13_lv
+  threshold (high at ss, low at ff).
+- The vdd_io mirror at 1:8 from a 50 uA sink gave 0.49 mA instead of 0.4 mA,
+  because its output stands about 0.5 V further from its source than the diode.
+  The output has 13 fingers.
+- With the main current set by band, a fast-charge copy at twice the replica
+  brought vb_main to only 0.60 V of its 0.75 V at the end of fc in X, and wake_x
+  took 89.1 ns at tt (signoff sim wake_x). The charge current runs through the
+  level-shift resistor, whose value the S state had raised. With four times the
+  replica and a quarter of the resistor, vb_main came within 12 mV of its level
+  when fc ended (scratch copy of wake_x at tt) and wake_x took 45.6 ns, but wake_s
+  still took 75.6 ns, because the larger S shift left the fast source about 0.1 mA
+  of charge current. The fast level-shift current is now eight times the replica's
+  through an eighth of the resistor, and wake_s takes 56.2 ns at tt.
+- With vdd held at 0 and vdd_pa and vdd_io up, every level shifter in gb_swdrv
+  settled with both latch nodes high, so en_pa and en_pa_b were both at vdd_pa
+  and the vdd_pa-side mirrors were left unclamped. Their leakage lifted vb_main to
+  0.18 V, and the main stage drew 96 uA from vdd_pa at ff_hot (scratch copy of pd
+  with vdd at 0). hold_g, which is high unless bias_en is driven from vdd, now
+  also clamps vb_main and vb_drv to vss, and the same run gives 5.7 uA from vdd_pa
+  and 0.8 uA from vdd_io, with vc_main at vdd_pa.
 
 RF chain
 --------
