@@ -34,6 +34,9 @@ rs src rfin 50
 rl rfout 0 50
 
 .control
+* XSPICE devices make ngspice cut trtol to 1, which costs more than twice the time points.
+* The maximum step already bounds the step, so the default is restored.
+set xtrtol=7
 let step = 1/8.5e9/30
 tran $&step 465n 0 $&step
 let vs = v(src)
@@ -42,8 +45,10 @@ let vdd = v(vdd)
 let idd = -i(vdd)
 let vddpa = v(vdd_pa)
 let iddpa = -i(vpa)
+let vddio = v(vdd_io)
+let iddio = -i(vio)
 set wr_singlescale
 set wr_vecnames
-wrdata chain.txt vs vout vdd idd vddpa iddpa
+wrdata chain.txt vs vout vdd idd vddpa iddpa vddio iddio
 .endc
 .end

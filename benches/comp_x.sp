@@ -1,61 +1,73 @@
-Gurneyband output compression and PAE, X state
+Gurneyband output compression, PAE and device stress, X state
 .include $ROOT/spice/gb_pa.spice
+.include $ROOT/build/rtl/gb_ctrl_rtl.spice
 .param fin=8.5e9
+
+* SWEEP
+* Available input power of each level in dBm. Level 1 is read first at 120 ns, after the wake,
+* and every later level is held 40 ns before its own 2 ns window, so the bias of the main
+* gates (about 7 ns) has settled to the new drive.
+.param p1=-30 p2=-24 p3=-21 p4=-18 p5=-15 p6=-13 p7=-11 p8=-9 p9=-7 p10=-4
+.param first=120n spacing=42n ramp=0.1n
 
 * SUPPLIES
 vdd vdd 0 {vdd}
 vpa vdd_pa 0 {vdd_pa}
 vio vdd_io 0 {vdd_io}
 
-* STATIC CONTROLS
-ven en_src 0 {vdd}
-vfc fc_src 0 0
-vhi hi_src 0 {vdd}
+* PINS
+* Asleep from reset, then en rises just after the clock edge at 10 ns, which costs a whole
+* cycle before the controller sees it.
+vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
+ven en_src 0 pwl(0 0 10.2n 0 10.3n {vdd})
 vband band_src 0 {vdd}
-ren en_src bias_en 500
-rfc fc_src fc 500
-rhi hi_src drv_hi 500
-rband band_src xband 500
+rclk clk_src clk 50
+rrst rst_src rst_n 50
+ren en_src en 50
+rband band_src band 50
+
+* CONTROLLER
+xctrl clk rst_n en band bias_en fc drv_hi xband rdy vdd vss gb_ctrl_rtl
 
 * DUT
 xpa rfin rfout vdd vdd_pa vdd_io vss 0 bias_en fc drv_hi xband
 + drv_gp drv_gn drv_dp drv_dn main_gp main_gn main_dp main_dn gb_pa
 
 * PORTS
-vs src 0 dc 0 sin(0 0.02 {fin})
+* The tone's amplitude steps right after each window, held by a 50 ohm source.
+vamp amp 0 pwl(0 {sqrt(8*50*pow(10,(p1-30)/10))}
++ {first+0*spacing} {sqrt(8*50*pow(10,(p1-30)/10))} {first+0*spacing+ramp} {sqrt(8*50*pow(10,(p2-30)/10))}
++ {first+1*spacing} {sqrt(8*50*pow(10,(p2-30)/10))} {first+1*spacing+ramp} {sqrt(8*50*pow(10,(p3-30)/10))}
++ {first+2*spacing} {sqrt(8*50*pow(10,(p3-30)/10))} {first+2*spacing+ramp} {sqrt(8*50*pow(10,(p4-30)/10))}
++ {first+3*spacing} {sqrt(8*50*pow(10,(p4-30)/10))} {first+3*spacing+ramp} {sqrt(8*50*pow(10,(p5-30)/10))}
++ {first+4*spacing} {sqrt(8*50*pow(10,(p5-30)/10))} {first+4*spacing+ramp} {sqrt(8*50*pow(10,(p6-30)/10))}
++ {first+5*spacing} {sqrt(8*50*pow(10,(p6-30)/10))} {first+5*spacing+ramp} {sqrt(8*50*pow(10,(p7-30)/10))}
++ {first+6*spacing} {sqrt(8*50*pow(10,(p7-30)/10))} {first+6*spacing+ramp} {sqrt(8*50*pow(10,(p8-30)/10))}
++ {first+7*spacing} {sqrt(8*50*pow(10,(p8-30)/10))} {first+7*spacing+ramp} {sqrt(8*50*pow(10,(p9-30)/10))}
++ {first+8*spacing} {sqrt(8*50*pow(10,(p9-30)/10))} {first+8*spacing+ramp} {sqrt(8*50*pow(10,(p10-30)/10))})
+bsrc src 0 v = v(amp)*sin(6.283185307179586*fin*time)
 rs src rfin 50
 rl rfout 0 50
 
 .control
-* Available power in dBm plus 40, and the hold before each 2 ns window.
-* Drive shifts the mean gate voltages, so every level that can compress is held
-* for more than five bias time constants (about 7 ns at the main gates) before it is read.
-compose levels values 10 18 24 28 31 34 37 40 43 46
-compose holds values 8e-9 8e-9 40e-9 40e-9 40e-9 40e-9 40e-9 40e-9 40e-9 40e-9
-let period = 1/8.5e9
-let step = period/30
+* XSPICE devices make ngspice cut trtol to 1, which costs more than twice the time points.
+* The maximum step already bounds the step, so the default is restored.
+set xtrtol=7
+let step = 1/8.5e9/20
+let stop = 120e-9 + 9*42e-9
+tran $&step $&stop 0 $&step
+let vs = v(src)
+let vout = v(rfout)
+let vdd = v(vdd)
+let idd = -i(vdd)
+let vddpa = v(vdd_pa)
+let iddpa = -i(vpa)
+let vddio = v(vdd_io)
+let iddio = -i(vio)
 set wr_singlescale
 set wr_vecnames
-let k = 0
-while k < length(levels)
-  let amp = sqrt(8*50*10^((levels[k]-70)/10))
-  let stop = holds[k] + 2e-9
-  alter @vs[sin] = [ 0 $&amp 8.5e9 ]
-  tran $&step $&stop 0 $&step
-  let vs = v(src)
-  let vout = v(rfout)
-  let vdd = v(vdd)
-  let idd = -i(vdd)
-  let vddpa = v(vdd_pa)
-  let iddpa = -i(vpa)
-  let index = k + 1
-  if index < 10
-    set out = comp_0{$&index}.txt
-  else
-    set out = comp_{$&index}.txt
-  end
-  wrdata $out vs vout vdd idd vddpa iddpa
-  let k = k + 1
-end
+wrdata comp.txt vs vout vdd idd vddpa iddpa vddio iddio
 .endc
+.include $ROOT/benches/comp_probes.inc
 .end

@@ -8,10 +8,11 @@ vpa vdd_pa 0 {vdd_pa}
 vio vdd_io 0 {vdd_io}
 
 * PINS
-* Reset, a 100 ns burst of en, then sleep with the clock still running.
+* Reset, a 60 ns burst of en (long enough to finish the wake), then sleep with the clock
+* still running.
 vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
-vrst rst_src 0 pwl(0 0 15n 0 15.1n {vdd})
-ven en_src 0 pwl(0 0 35n 0 35.1n {vdd} 135n {vdd} 135.1n 0)
+vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
+ven en_src 0 pwl(0 0 10.2n 0 10.3n {vdd} 70.2n {vdd} 70.3n 0)
 vband band_src 0 0
 rclk clk_src clk 50
 rrst rst_src rst_n 50
@@ -30,10 +31,14 @@ rs rfin 0 50
 rl rfout 0 50
 
 .control
-tran 100p 400n
-meas tran idd_avg avg i(vdd) from=200n to=400n
-meas tran ipa_avg avg i(vpa) from=200n to=400n
-let ipd = -1e6*(idd_avg + ipa_avg)
+* Ten clock cycles from 130 ns, when the bias has decayed, average the clock's own current.
+tran 0.2n 230n
+meas tran idd_avg avg i(vdd) from=130n to=230n
+meas tran ipa_avg avg i(vpa) from=130n to=230n
+meas tran iio_avg avg i(vio) from=130n to=230n
+let ipd = -1e6*(idd_avg + ipa_avg + iio_avg)
+let iio_ua = -1e6*iio_avg
 echo "ipd_ua = $&ipd"
+echo "ipd_io_ua = $&iio_ua"
 .endc
 .end

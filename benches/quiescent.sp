@@ -1,4 +1,4 @@
-Gurneyband quiescent DC power in both states
+Gurneyband quiescent DC power, vc_main and vdd_io current in both states
 .include $ROOT/spice/gb_pa.spice
 .include $ROOT/build/rtl/gb_ctrl_cells.spice
 
@@ -8,11 +8,12 @@ vpa vdd_pa 0 {vdd_pa}
 vio vdd_io 0 {vdd_io}
 
 * PINS
-* Wake in S, then a band change to X while enabled.
+* Wake in S just after the clock edge at 10 ns, then a band change to X while enabled just
+* after the edge at 100 ns.
 vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
-ven en_src 0 pwl(0 0 25n 0 25.1n {vdd})
-vband band_src 0 pwl(0 0 145n 0 145.1n {vdd})
+ven en_src 0 pwl(0 0 10.2n 0 10.3n {vdd})
+vband band_src 0 pwl(0 0 100.2n 0 100.3n {vdd})
 rclk clk_src clk 50
 rrst rst_src rst_n 50
 ren en_src en 50
@@ -30,13 +31,27 @@ rs rfin 0 50
 rl rfout 0 50
 
 .control
-tran 100p 280n
-let pdc = v(vdd)*(-i(vdd)) + v(vdd_pa)*(-i(vpa))
-meas tran pdc_s avg pdc from=100n to=140n
-meas tran pdc_x avg pdc from=240n to=280n
+tran 0.2n 190n
+let pdc = v(vdd)*(-i(vdd)) + v(vdd_pa)*(-i(vpa)) + v(vdd_io)*(-i(vio))
+let iio = -i(vio)
+let vcmain = v(xpa.vc_main)
+meas tran pdc_s avg pdc from=80n to=100n
+meas tran pdc_x avg pdc from=170n to=190n
+meas tran iio_s avg iio from=80n to=100n
+meas tran iio_x avg iio from=170n to=190n
+meas tran vcmain_s avg vcmain from=80n to=100n
+meas tran vcmain_x avg vcmain from=170n to=190n
 let pdc_s_mw = 1e3*pdc_s
 let pdc_x_mw = 1e3*pdc_x
+let iio_s_ma = 1e3*iio_s
+let iio_x_ma = 1e3*iio_x
 echo "pdc_mw = $&pdc_s_mw"
 echo "pdc_mw = $&pdc_x_mw"
+echo "pdc_s_mw = $&pdc_s_mw"
+echo "pdc_x_mw = $&pdc_x_mw"
+echo "iddio_s_ma = $&iio_s_ma"
+echo "iddio_x_ma = $&iio_x_ma"
+echo "vc_main_s_v = $&vcmain_s"
+echo "vc_main_x_v = $&vcmain_x"
 .endc
 .end

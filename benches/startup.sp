@@ -1,19 +1,19 @@
 Gurneyband constant-gm reference start-up from a rail ramp and from power-down
 .include $ROOT/spice/gb_pa.spice
-.include $ROOT/build/rtl/gb_ctrl_cells.spice
+.include $ROOT/build/rtl/gb_ctrl_rtl.spice
 
 * SUPPLIES
-* Both rails ramp from zero over 1 us.
-vdd vdd 0 pwl(0 0 1u {vdd})
-vpa vdd_pa 0 pwl(0 0 1u {vdd_pa})
-vio vdd_io 0 pwl(0 0 1u {vdd_io})
+* The three rails ramp from zero over 200 ns.
+vdd vdd 0 pwl(0 0 200n {vdd})
+vpa vdd_pa 0 pwl(0 0 200n {vdd_pa})
+vio vdd_io 0 pwl(0 0 200n {vdd_io})
 
 * PINS
 * Power-on reset released at half rail with en already high, so the reference starts on
-* a moving rail. Then a sleep from 1.2 us and a wake at 1.3 us.
+* a moving rail. Then a sleep from 300 ns and a wake at 350 ns, just after a clock edge.
 vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
-vrst rst_src 0 pwl(0 0 500n 0 500.1n {0.5*vdd} 1u {vdd})
-ven en_src 0 pwl(0 0 500n 0 500.1n {0.5*vdd} 1u {vdd} 1.2u {vdd} 1.2001u 0 1.3u 0 1.3001u {vdd})
+vrst rst_src 0 pwl(0 0 100n 0 100.1n {0.5*vdd} 200n {vdd})
+ven en_src 0 pwl(0 0 100n 0 100.1n {0.5*vdd} 200n {vdd} 300.2n {vdd} 300.3n 0 350.2n 0 350.3n {vdd})
 vband band_src 0 0
 rclk clk_src clk 50
 rrst rst_src rst_n 50
@@ -21,7 +21,9 @@ ren en_src en 50
 rband band_src band 50
 
 * CONTROLLER
-xctrl clk rst_n en band bias_en fc drv_hi xband rdy vdd vss gb_ctrl_cells
+* The RTL's outputs swing to the full vdd even while the rail ramps, so bias_en leads the
+* rail here where kit cells would follow it.
+xctrl clk rst_n en band bias_en fc drv_hi xband rdy vdd vss gb_ctrl_rtl
 
 * DUT
 xpa rfin rfout vdd vdd_pa vdd_io vss 0 bias_en fc drv_hi xband
@@ -32,7 +34,10 @@ rs rfin 0 50
 rl rfout 0 50
 
 .control
-tran 0.2n 1.6u
+* XSPICE devices make ngspice cut trtol to 1, which costs more than twice the time points.
+* The maximum step already bounds the step, so the default is restored.
+set xtrtol=7
+tran 0.2n 450n
 let vref = v(xpa.xbias.rref_top) - v(xpa.xbias.rref_bot)
 let ven = v(bias_en)
 set wr_singlescale

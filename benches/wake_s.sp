@@ -8,12 +8,13 @@ vpa vdd_pa 0 {vdd_pa}
 vio vdd_io 0 {vdd_io}
 
 * PINS
-* 100 MHz clock, rising edges on every 10 ns. en and band change together, mid-cycle,
-* with the chain asleep in the other band until then.
+* 100 MHz clock, rising edges on every 10 ns. en and band change together just after the
+* edge at 20 ns, so the controller sees them a whole cycle late (the worst case), with the
+* chain asleep in the other band until then.
 vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
-ven en_src 0 pwl(0 0 25n 0 25.1n {vdd})
-vband band_src 0 pwl(0 {vdd} 25n {vdd} 25.1n 0)
+ven en_src 0 pwl(0 0 20.2n 0 20.3n {vdd})
+vband band_src 0 pwl(0 {vdd} 20.2n {vdd} 20.3n 0)
 rclk clk_src clk 50
 rrst rst_src rst_n 50
 ren en_src en 50
@@ -33,12 +34,17 @@ rs src rfin 50
 rl rfout 0 50
 
 .control
+* XSPICE devices make ngspice cut trtol to 1, which costs more than twice the time points.
+* The maximum step already bounds the step, so the default is restored.
+set xtrtol=7
 let step = 1/3.0e9/20
 tran $&step 180n 0 $&step
 let vout = v(rfout)
 let ven = v(en)
+let vcmain = v(xpa.vc_main)
+let vfc = v(fc)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt vout ven
+wrdata wake.txt vout ven vcmain vfc
 .endc
 .end

@@ -1,4 +1,4 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -12,6 +12,8 @@ class Level:
     source_volts: float   # amplitude of the open-circuit source
     output_volts: float   # amplitude across the load
     dc_watts: float
+    peaks: dict = field(default_factory=dict)   # (kind, device) to Peak, over the level's window
+    main_amps: float = float("nan")
 
     @property
     def input_dbm(self):
@@ -35,7 +37,8 @@ def dbm(watts):
     return 10 * np.log10(watts * 1e3)
 
 
-def compression_point(levels, compression_db=1.0):
+def bracket(levels, compression_db=1.0):
+    """Levels in order of input power, the two around the compression point, and its place between them"""
     if len(levels) < 2:
         raise MeasurementError(f"{len(levels)} input level, at least 2 needed")
     for level in levels:
@@ -48,8 +51,6 @@ def compression_point(levels, compression_db=1.0):
     inputs = np.array([level.input_dbm for level in ordered])
     if np.any(np.diff(inputs) <= 0):
         raise MeasurementError("two levels have the same input power")
-    outputs = np.array([level.output_dbm for level in ordered])
-    efficiency = np.array([level.pae_pct for level in ordered])
     compression = ordered[0].gain_db - np.array([level.gain_db for level in ordered])
 
     beyond = np.nonzero(compression >= compression_db)[0]
@@ -60,6 +61,14 @@ def compression_point(levels, compression_db=1.0):
     upper = beyond[0]
     lower = upper - 1
     fraction = (compression_db - compression[lower]) / (compression[upper] - compression[lower])
+    return ordered, lower, upper, fraction
+
+
+def compression_point(levels, compression_db=1.0):
+    ordered, lower, upper, fraction = bracket(levels, compression_db)
+    inputs = np.array([level.input_dbm for level in ordered])
+    outputs = np.array([level.output_dbm for level in ordered])
+    efficiency = np.array([level.pae_pct for level in ordered])
 
     def between(values):
         return values[lower] + fraction * (values[upper] - values[lower])

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import bandwidth, compression, settling, spectrum, stability, wrdata
+from . import bandwidth, compression, settling, spectrum, stability, stress, wrdata
 from .wrdata import MeasurementError
 
 PORTS = 10
@@ -88,50 +88,103 @@ def stab(arguments, out):
         result = stability.figures(frequency, z)
     except np.linalg.LinAlgError:
         raise MeasurementError("the impedance matrix is singular") from None
-    for name in ["k_min", "delta_max", "k_chain", "k_cm_driver", "k_cm_main", "k_min_ghz"]:
+    for name in ["k_min", "delta_max", "k_chain", "k_cm_driver", "k_cm_main", "delta_chain", "delta_cm_driver", "delta_cm_main", "k_min_ghz"]:
         out(name, result[name])
 
 
 def comp(arguments, out):
     base = folder()
-    paths = sorted(base.glob("comp_[0-9][0-9].txt"))
-    if not paths:
-        raise MeasurementError(f"no comp_NN.txt in {base}")
-    expected = [base / f"comp_{number:02d}.txt" for number in range(1, len(paths) + 1)]
-    for path in expected:
-        if not path.is_file():
-            raise MeasurementError(f"missing file {path}")
+    path = base / "comp.txt"
+    vectors = transient(path, ["vs", "vout", "vdd", "idd", "vddpa", "iddpa", "vddio", "iddio"])
+    time = vectors["time"]
+    probes_path = base / "comp_terminals.txt"
+    probes = wrdata.scale(wrdata.read(probes_path, minimum_rows=8), "time", probes_path)
+    if probes["time"].shape != time.shape or not np.allclose(probes["time"], time, rtol=0, atol=1e-15):
+        raise MeasurementError("comp_terminals.txt and comp.txt have different time points")
+    if "imain" not in probes:
+        raise MeasurementError("comp_terminals.txt has no column imain")
+    terminals = stress.devices(probes)
 
+    # the record ends with the last level's window, so a sweep that disagrees with the deck fails here
+    last = arguments.first + (arguments.count - 1) * arguments.spacing
+    if abs(time[-1] - last) > 1e-3 * arguments.window:
+        raise MeasurementError(f"the record ends at {time[-1]:g} s, the last window at {last:g} s")
+
+    power = vectors["vdd"] * vectors["idd"] + vectors["vddpa"] * vectors["iddpa"] + vectors["vddio"] * vectors["iddio"]
     levels = []
-    for path in expected:
-        vectors = transient(path, ["vs", "vout", "vdd", "idd", "vddpa", "iddpa"])
-        time = vectors["time"]
-        start, stop, _ = spectrum.whole_periods(time[-1] - arguments.window, time[-1], arguments.f0, align="stop")
-        power = vectors["vdd"] * vectors["idd"] + vectors["vddpa"] * vectors["iddpa"]
+    for number in range(arguments.count):
+        end = arguments.first + number * arguments.spacing
+        start, stop, count = spectrum.whole_periods(end - arguments.window, end, arguments.f0, align="stop")
+        period = 1 / arguments.f0
+        opening = abs(spectrum.phasor(time, vectors["vs"], arguments.f0, start, start + period))
+        closing = abs(spectrum.phasor(time, vectors["vs"], arguments.f0, stop - period, stop))
+        if count < 2 or abs(closing - opening) > 0.01 * max(opening, closing):
+            raise MeasurementError(f"the source changes inside the window of level {number + 1}")
+        main_amps = spectrum.mean(time, probes["imain"], start, stop)
+        if main_amps <= 0:
+            raise MeasurementError(f"the main stage draws {main_amps:g} A at level {number + 1}")
+
+        # the same span just before the window must read the same, or the hold was too short
+        output = abs(spectrum.phasor(time, vectors["vout"], arguments.f0, start, stop))
+        earlier = abs(spectrum.phasor(time, vectors["vout"], arguments.f0, 2 * start - stop, start))
+        moved_db = abs(20 * np.log10(output / earlier)) if output > 0 and earlier > 0 else np.inf
+        moved_amps = abs(main_amps - spectrum.mean(time, probes["imain"], 2 * start - stop, start))
+        if moved_db > arguments.settled_db or moved_amps > 0.01 * main_amps:
+            raise MeasurementError(
+                f"level {number + 1} is still settling: {moved_db:.3f} dB and {1e3 * moved_amps:.3f} mA"
+                " between its window and the one before"
+            )
         levels.append(
             compression.Level(
                 source_volts=abs(spectrum.phasor(time, vectors["vs"], arguments.f0, start, stop)),
-                output_volts=abs(spectrum.phasor(time, vectors["vout"], arguments.f0, start, stop)),
+                output_volts=output,
                 dc_watts=spectrum.mean(time, power, start, stop),
+                peaks=stress.peaks(time, terminals, start, stop),
+                main_amps=main_amps,
             )
         )
 
     result = compression.compression_point(levels)
     for name in ["op1db_dbm", "pae_pct", "ip1db_dbm", "gain_ss_db", "psat_dbm"]:
         out(name, result[name])
+    worst = {kind: stress.worst_to_compression(levels, kind) for kind in stress.KINDS}
+    out("lv_peak_v", worst["lv"].volts)
+    out("hv_peak_v", worst["hv"].volts)
+    ordered, lower, upper, fraction = compression.bracket(levels)
+    out("imain_ss_ma", ordered[0].main_amps * 1e3)
+    out("imain_1db_ma", 1e3 * (ordered[lower].main_amps + fraction * (ordered[upper].main_amps - ordered[lower].main_amps)))
 
     with open(base / "comp_curve.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["pin_dbm", "pout_dbm", "gain_db", "pae_pct", "pdc_mw"])
-        for row in compression.curve(levels):
-            writer.writerow([f"{value:.6g}" for value in row])
+        writer.writerow(["pin_dbm", "pout_dbm", "gain_db", "pae_pct", "pdc_mw", "imain_ma", "lv_peak_v", "lv_device", "hv_peak_v", "hv_device"])
+        for row, level in zip(compression.curve(levels), ordered):
+            lv, hv = stress.worst(level.peaks, "lv"), stress.worst(level.peaks, "hv")
+            numbers = [*row, level.main_amps * 1e3, lv.volts]
+            writer.writerow([f"{value:.6g}" for value in numbers] + [f"{lv.device} {lv.pair}", f"{hv.volts:.6g}", f"{hv.device} {hv.pair}"])
+
+    with open(base / "comp_peaks.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["pin_dbm", "kind", "device", "pair", "peak_v"])
+        for level in ordered:
+            for (kind, device), peak in sorted(level.peaks.items()):
+                writer.writerow([f"{level.input_dbm:.6g}", kind, device, peak.pair, f"{peak.volts:.6g}"])
+
+    with open(base / "comp_stress.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["figure", "volts", "device", "pair"])
+        for kind in stress.KINDS:
+            writer.writerow([f"{kind}_peak_v", f"{worst[kind].volts:.6g}", worst[kind].device, worst[kind].pair])
 
 
 def wake(arguments, out):
     path = folder() / "wake.txt"
-    vectors = transient(path, ["vout", "ven"])
-    seconds = settling.wake_time(vectors["time"], vectors["vout"], vectors["ven"], arguments.f0, final=arguments.final)
+    vectors = transient(path, ["vout", "ven", "vcmain", "vfc"])
+    time = vectors["time"]
+    seconds = settling.wake_time(time, vectors["vout"], vectors["ven"], arguments.f0, final=arguments.final)
     out("wake_ns", seconds * 1e9)
+    end = settling.pulse_end(time, vectors["vfc"], settling.rising_crossing(time, vectors["ven"]), "fc")
+    out("vc_main_peak_v", vectors["vcmain"].max())
+    out("vc_main_fc_v", np.interp(end, time, vectors["vcmain"]))
 
 
 def startup(arguments, out):
@@ -150,7 +203,7 @@ def chain(arguments, out):
     if not arguments.gain and arguments.sleep is None:
         raise MeasurementError("chain needs --gain or --sleep")
     path = folder() / "chain.txt"
-    vectors = transient(path, ["vs", "vout", "vdd", "idd", "vddpa", "iddpa"])
+    vectors = transient(path, ["vs", "vout", "vdd", "idd", "vddpa", "iddpa", "vddio", "iddio"])
     time = vectors["time"]
 
     # A Hann window over whole periods of F0 keeps the other tone's leakage far below the measured one.
@@ -165,8 +218,10 @@ def chain(arguments, out):
 
     if arguments.sleep is not None:
         start, stop = arguments.sleep
-        current = spectrum.mean(time, vectors["idd"], start, stop) + spectrum.mean(time, vectors["iddpa"], start, stop)
+        current = sum(spectrum.mean(time, vectors[name], start, stop) for name in ["idd", "iddpa", "iddio"])
         out("sleep_ua", current * 1e6)
+        power = vectors["vdd"] * vectors["idd"] + vectors["vddpa"] * vectors["iddpa"] + vectors["vddio"] * vectors["iddio"]
+        out("sleep_uw", spectrum.mean(time, power, start, stop) * 1e6)
 
 
 # COMMAND LINE
@@ -184,7 +239,11 @@ def parser():
 
     command = kinds.add_parser("comp")
     command.add_argument("f0", type=float)
+    command.add_argument("--first", type=float, required=True, help="end of the first level's window, s")
+    command.add_argument("--spacing", type=float, required=True, help="time from one level's window to the next, s")
+    command.add_argument("--count", type=int, required=True)
     command.add_argument("--window", type=float, default=2e-9)
+    command.add_argument("--settled-db", type=float, default=0.05)
     command.set_defaults(run=comp)
 
     command = kinds.add_parser("wake")

@@ -4,19 +4,38 @@ from .spectrum import envelope, mean
 from .wrdata import MeasurementError
 
 
-def rising_crossing(time, values):
-    # 50 % of the swing
+def edges(time, values, name="the enable"):
+    """Rising and falling crossings of 50 % of the swing, in seconds"""
     low, high = values.min(), values.max()
     if high - low <= 0:
-        raise MeasurementError("the enable never moves")
+        raise MeasurementError(f"{name} never moves")
     middle = 0.5 * (low + high)
     above = values >= middle
-    rises = np.nonzero(~above[:-1] & above[1:])[0]
+    found = []
+    for changes in (~above[:-1] & above[1:], above[:-1] & ~above[1:]):
+        index = np.nonzero(changes)[0]
+        fraction = (middle - values[index]) / (values[index + 1] - values[index])
+        found.append(time[index] + fraction * (time[index + 1] - time[index]))
+    return found[0], found[1]
+
+
+def rising_crossing(time, values):
+    rises, _ = edges(time, values)
     if rises.size == 0:
         raise MeasurementError("the enable has no rising edge")
-    index = rises[0]
-    fraction = (middle - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
+    return rises[0]
+
+
+def pulse_end(time, values, after, name):
+    """Falling edge of the last pulse that starts after a given time"""
+    rises, falls = edges(time, values, name)
+    rises = rises[rises >= after]
+    if rises.size == 0:
+        raise MeasurementError(f"{name} does not rise after {after:g} s")
+    falls = falls[falls > rises[-1]]
+    if falls.size == 0:
+        raise MeasurementError(f"{name} is still high at the end of the record")
+    return falls[0]
 
 
 def wake_time(time, output, enable, frequency, final=20e-9, tolerance_db=0.5, flatness_db=0.1):

@@ -50,6 +50,7 @@ def figures(frequency, z):
         if not np.all(np.isfinite(k)) or not np.all(np.isfinite(delta)):
             raise MeasurementError(f"{name}: K or |delta| is not finite")
         result[name] = k.min()
+        result[name.replace("k_", "delta_", 1)] = delta.max()
         if k.min() < least_k:
             least_k = k.min()
             result["k_min_ghz"] = frequency[np.argmin(k)] / 1e9

@@ -31,8 +31,8 @@ def _columns(header):
     return columns
 
 
-def read(path, names, minimum_rows=2):
-    """Named vectors of a wrdata file written with wr_singlescale and wr_vecnames"""
+def read(path, names=None, minimum_rows=2):
+    """Named vectors of a wrdata file written with wr_singlescale and wr_vecnames, or all of them"""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"missing file {path}")
@@ -74,6 +74,8 @@ def read(path, names, minimum_rows=2):
         else:
             found[key] = table[:, index]
 
+    if names is None:
+        return found
     result = {}
     for name in names:
         if name.lower() not in found:

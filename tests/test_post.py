@@ -38,29 +38,83 @@ def write_ac(folder):
     write_wrdata(folder / "ac.txt", "frequency", frequency, {"gain": gain})
 
 
-def write_comp(folder, rows, numbers):
-    """One file a level: (available input dBm, output dBm, DC mW) with a second harmonic and supply ripple."""
+COMP_FIRST, COMP_SPACING = 6e-9, 6e-9
+
+
+def comp_terminals(time, level, phase, devices):
+    """Terminal vectors of two lv and two hv devices, each with a known peak at every level"""
+    # spikes in the 1 ns after each step lie outside every window
+    since_step = (time - COMP_FIRST) % COMP_SPACING
+    spike = np.where((since_step > 0.1e-9) & (since_step < 1e-9), 3.0, 0.0)
+    swing = np.cos(phase)
+    profiles = {
+        # drain to bulk 1.0 + 0.1 k
+        "rising": {"d": 0.6 + (0.4 + 0.1 * level) * swing + spike, "g": 0.5 + 0 * time, "s": 0.1 + 0 * time, "b": 0 * time},
+        # drain to bulk 1.22 at every level
+        "steady": {"d": 0.72 + 0.5 * swing, "g": 0.4 + 0 * time, "s": 0.2 + 0 * time, "b": 0 * time},
+    }
+    vectors = {}
+    for name, profile in zip(devices, ["rising", "steady"]):
+        for terminal, values in profiles[profile].items():
+            vectors[f"lv_{name}_{terminal}"] = values
+    # gate to source 2.6 + 0.1 k, then a switch whose drain to gate jumps from 1.3 to 3.8 beyond compression
+    vectors.update({
+        "hv_main_m3_d": 1.5 + 0 * time,
+        "hv_main_m3_g": 1.8 + (0.5 + 0.05 * level) * swing,
+        "hv_main_m3_s": 0.2 - (0.5 + 0.05 * level) * swing,
+        "hv_main_m3_b": 0 * time,
+        "hv_s1_m1_d": np.where(level >= 4, 3.5, 1.0) * swing + spike,
+        "hv_s1_m1_g": -0.3 + 0 * time,
+        "hv_s1_m1_s": 0 * time,
+        "hv_s1_m1_b": 0 * time,
+    })
+    return vectors
+
+
+def write_comp(folder, rows, devices=("drv_m1", "main_m1"), imain_sign=1, settling_time=1e-9):
+    """One record stepped through the levels: (available input dBm, output dBm, DC mW) with a second harmonic
+    and supply ripple, COMP_SPACING apart, each read in the 2 ns before its step"""
     frequency = 8.5e9
-    for (input_dbm, output_dbm, dc_mw), number in zip(rows, numbers):
-        time = uneven_time(4e-9, 3000, seed=number)
-        source = np.sqrt(8 * 50 * 1e-3 * 10 ** (input_dbm / 10))
-        output = np.sqrt(2 * 50 * 1e-3 * 10 ** (output_dbm / 10))
-        phase = 2 * np.pi * frequency * time
-        # the first 1.5 ns are still settling and lie outside the 2 ns window
-        output = np.where(time < 1.5e-9, 0.5, 1.0) * output
-        write_wrdata(
-            folder / f"comp_{number:02d}.txt",
-            "time",
-            time,
-            {
-                "vs": source * np.cos(phase),
-                "vout": output * np.cos(phase - 1.0) + 0.1 * output * np.cos(2 * phase),
-                "vdd": np.full(time.size, 1.2),
-                "idd": np.where(time < 1.5e-9, 40e-3, 20e-3),
-                "vddpa": np.full(time.size, 1.5),
-                "iddpa": (dc_mw * 1e-3 - 24e-3) / 1.5 * (1 + 0.3 * np.cos(2 * phase)),
-            },
-        )
+    stop = COMP_FIRST + (len(rows) - 1) * COMP_SPACING
+    time = uneven_time(stop, int(stop * frequency * 30), seed=len(rows))
+    level = np.clip(np.ceil((time - COMP_FIRST) / COMP_SPACING), 0, len(rows) - 1).astype(int)
+    table = np.array(rows)
+
+    # amplitudes ramp over 0.1 ns from the end of each window, as the deck's source does
+    steps = COMP_FIRST + COMP_SPACING * np.arange(len(rows) - 1)
+    corners = np.sort(np.concatenate([[0.0], steps, steps + 0.1e-9]))
+    index = np.concatenate([[0], np.repeat(np.arange(len(rows) - 1), 2) + np.tile([0, 1], len(rows) - 1)])
+
+    def ramped(values):
+        return np.interp(time, corners, values[index])
+
+    source = ramped(np.sqrt(8 * 50 * 1e-3 * 10 ** (table[:, 0] / 10)))
+    output = ramped(np.sqrt(2 * 50 * 1e-3 * 10 ** (table[:, 1] / 10)))
+    phase = 2 * np.pi * frequency * time
+    since_step = (time - COMP_FIRST) % COMP_SPACING
+    settling = (since_step > 0.1e-9) & (since_step < settling_time) & (time > COMP_FIRST)
+    output = np.where(settling, 0.9, 1.0) * output
+    write_wrdata(
+        folder / "comp.txt",
+        "time",
+        time,
+        {
+            "vs": source * np.cos(phase),
+            "vout": output * np.cos(phase - 1.0) + 0.1 * output * np.cos(2 * phase),
+            "vdd": np.full(time.size, 1.2),
+            "idd": np.where(settling, 40e-3, 20e-3),
+            "vddpa": np.full(time.size, 1.5),
+            "iddpa": (table[level, 2] * 1e-3 - 24e-3 - 3.3e-3) / 1.5 * (1 + 0.3 * np.cos(2 * phase)),
+            "vddio": np.full(time.size, 3.3),
+            "iddio": np.full(time.size, 1e-3),
+        },
+    )
+    imain = imain_sign * (20e-3 + 2e-3 * level) * (1 + 0.5 * np.cos(2 * phase)) + np.where(settling, 0.1, 0.0)
+    write_wrdata(folder / "comp_terminals.txt", "time", time, {"imain": imain, **comp_terminals(time, level, phase, devices)})
+
+
+def comp_argv(rows):
+    return ["comp", "8.5e9", "--first", f"{COMP_FIRST:g}", "--spacing", f"{COMP_SPACING:g}", "--count", str(len(rows))]
 
 
 def write_wake(folder):
@@ -74,6 +128,9 @@ def write_wake(folder):
         {
             "vout": amplitude * np.sin(2 * np.pi * 3.0e9 * time),
             "ven": 1.2 * np.clip((time - 39.95e-9) / 0.1e-9, 0, 1),
+            # fc high from 60 to 90 ns, while vc_main climbs from 1.5 V to 1.95 V and falls back to 1.82 V
+            "vcmain": np.interp(time, [0, 60e-9, 80e-9, 100e-9, 120e-9], [1.5, 1.5, 1.95, 1.85, 1.82]),
+            "vfc": 1.2 * np.clip((time - 59.95e-9) / 0.1e-9, 0, 1) * np.clip((90.05e-9 - time) / 0.1e-9, 0, 1),
         },
     )
 
@@ -99,6 +156,8 @@ def write_chain(folder):
             "idd": np.where((time > 20e-9) & (time < 40e-9), 3e-6, 30e-3),
             "vddpa": np.full(time.size, 1.5),
             "iddpa": np.where((time > 20e-9) & (time < 40e-9), 2e-6, 30e-3),
+            "vddio": np.full(time.size, 3.3),
+            "iddio": np.where((time > 20e-9) & (time < 40e-9), 4e-6, 0.2e-3),
         },
     )
 
@@ -122,10 +181,15 @@ def test_ac(signoff_dir, capsys):
     assert values["bw_ghz"] == [pytest.approx(1.8, rel=1e-5)]
 
 
-@pytest.mark.parametrize("numbers", [[1, 2, 3, 4, 5, 6], [6, 5, 4, 3, 2, 1]])
-def test_comp(signoff_dir, capsys, numbers):
-    write_comp(signoff_dir, COMP_ROWS, numbers)
-    values = figures(capsys, "comp", "8.5e9")
+def read_csv(path):
+    with open(path) as handle:
+        return list(csv.reader(handle))
+
+
+@pytest.mark.parametrize("devices", [("drv_m1", "main_m1"), ("main_m1", "drv_m1")])
+def test_comp(signoff_dir, capsys, devices):
+    write_comp(signoff_dir, COMP_ROWS, devices)
+    values = figures(capsys, *comp_argv(COMP_ROWS))
     assert values["gain_ss_db"] == [pytest.approx(20.0, abs=0.01)]
     assert values["ip1db_dbm"] == [pytest.approx(-9.0, abs=0.02)]
     assert values["op1db_dbm"] == [pytest.approx(10.0, abs=0.02)]
@@ -133,35 +197,77 @@ def test_comp(signoff_dir, capsys, numbers):
     low = 100 * (1e-3 * 10**0.96 - 1e-4) / 0.110
     high = 100 * (1e-3 * 10**1.04 - 1e-3 * 10**-0.8) / 0.130
     assert values["pae_pct"] == [pytest.approx(0.5 * (low + high), rel=2e-3)]
-    with open(signoff_dir / "comp_curve.csv") as handle:
-        rows = list(csv.reader(handle))
-    assert rows[0] == ["pin_dbm", "pout_dbm", "gain_db", "pae_pct", "pdc_mw"]
+
+    # compression lies halfway between levels 2 and 3, where the rising device reaches 1.25 V
+    # and beats the steady one at 1.22 V
+    assert values["lv_peak_v"] == [pytest.approx(1.25, abs=0.005)]
+    assert values["hv_peak_v"] == [pytest.approx(2.85, abs=0.005)]
+    assert values["imain_ss_ma"] == [pytest.approx(20.0, rel=1e-3)]
+    assert values["imain_1db_ma"] == [pytest.approx(25.0, rel=1e-3)]
+
+    rows = read_csv(signoff_dir / "comp_stress.csv")
+    assert rows[1] == ["lv_peak_v", rows[1][1], devices[0], "db"]
+    assert rows[2] == ["hv_peak_v", rows[2][1], "main_m3", "gs"]
+
+    rows = read_csv(signoff_dir / "comp_curve.csv")
+    assert rows[0][:6] == ["pin_dbm", "pout_dbm", "gain_db", "pae_pct", "pdc_mw", "imain_ma"]
     assert [float(row[0]) for row in rows[1:]] == pytest.approx([row[0] for row in COMP_ROWS], abs=0.01)
     assert [float(row[4]) for row in rows[1:]] == pytest.approx([row[2] for row in COMP_ROWS], rel=1e-3)
+    assert [row[7] for row in rows[1:]] == [f"{devices[1]} db"] * 3 + [f"{devices[0]} db"] * 3
+    assert [row[9] for row in rows[1:]] == ["main_m3 gs"] * 4 + ["s1_m1 dg"] * 2
 
 
 def test_comp_without_compression_fails(signoff_dir, capsys):
-    write_comp(signoff_dir, COMP_ROWS[:3], [1, 2, 3])
-    assert post.main(["comp", "8.5e9"]) == 1
+    write_comp(signoff_dir, COMP_ROWS[:3])
+    assert post.main(comp_argv(COMP_ROWS[:3])) == 1
     assert "no 1-dB compression" in capsys.readouterr().err
 
 
-def test_comp_with_a_gap_in_the_levels_fails(signoff_dir):
-    write_comp(signoff_dir, COMP_ROWS, [1, 2, 3, 5, 6, 7])
-    assert post.main(["comp", "8.5e9"]) == 1
+def test_comp_level_still_settling_fails(signoff_dir, capsys):
+    write_comp(signoff_dir, COMP_ROWS, settling_time=3e-9)
+    assert post.main(comp_argv(COMP_ROWS)) == 1
+    assert "level 2 is still settling" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("first, count", [(COMP_FIRST - 1e-9, 6), (COMP_FIRST, 5), (COMP_FIRST, 7)])
+def test_comp_windows_that_miss_the_levels_fail(signoff_dir, capsys, first, count):
+    write_comp(signoff_dir, COMP_ROWS)
+    argv = ["comp", "8.5e9", "--first", f"{first:g}", "--spacing", f"{COMP_SPACING:g}", "--count", str(count)]
+    assert post.main(argv) == 1
+    error = capsys.readouterr().err
+    assert "source changes" in error or "record ends" in error
+
+
+def test_comp_with_a_missing_terminal_fails(signoff_dir, capsys):
+    write_comp(signoff_dir, COMP_ROWS)
+    path = signoff_dir / "comp_terminals.txt"
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace("hv_s1_m1_g", "hv_s1_m1_x")
+    path.write_text("\n".join(lines) + "\n")
+    assert post.main(comp_argv(COMP_ROWS)) == 1
+    assert "s1_m1 has no vector for terminal g" in capsys.readouterr().err
+
+
+def test_comp_with_a_reversed_main_current_fails(signoff_dir, capsys):
+    write_comp(signoff_dir, COMP_ROWS, imain_sign=-1)
+    assert post.main(comp_argv(COMP_ROWS)) == 1
+    assert "main stage draws" in capsys.readouterr().err
 
 
 def test_wake(signoff_dir, capsys):
     write_wake(signoff_dir)
     values = figures(capsys, "wake", "3.0e9")
     assert values["wake_ns"] == [pytest.approx(10 + 8 * np.log(1 / (1 - 10 ** (-0.5 / 20))), abs=0.2)]
+    assert values["vc_main_peak_v"] == [pytest.approx(1.95, abs=2e-3)]
+    assert values["vc_main_fc_v"] == [pytest.approx(1.90, abs=2e-3)]
 
 
 def test_chain(signoff_dir, capsys):
     write_chain(signoff_dir)
     values = figures(capsys, "chain", "--gain", "8.5e9:5e-9:19e-9", "--gain", "3.0e9:45e-9:59.9e-9", "--sleep", "25e-9:35e-9")
     assert values["gain_db"] == [pytest.approx(20 * np.log10(4), abs=0.01), pytest.approx(20 * np.log10(5), abs=0.01)]
-    assert values["sleep_ua"] == [pytest.approx(5.0, rel=1e-3)]
+    assert values["sleep_ua"] == [pytest.approx(9.0, rel=1e-3)]
+    assert values["sleep_uw"] == [pytest.approx(3.6 + 3.0 + 13.2, rel=1e-3)]
 
 
 def test_stab(signoff_dir, capsys):
@@ -173,13 +279,16 @@ def test_stab(signoff_dir, capsys):
     assert values["k_min_ghz"] == [pytest.approx(5.0)]
     assert values["k_cm_driver"] == [pytest.approx(2.125, abs=1e-6)]
     assert values["delta_max"] == [pytest.approx(0.25, abs=1e-6)]
+    assert values["delta_chain"] == [pytest.approx(0.25, abs=1e-6)]
+    assert values["delta_cm_main"] == [pytest.approx(0.25, abs=1e-6)]
 
 
 # BROKEN INPUTS
 
 WRITERS = {
     "ac": (write_ac, ["ac", "8.5e9"], "ac.txt"),
-    "comp": (lambda folder: write_comp(folder, COMP_ROWS, range(1, 7)), ["comp", "8.5e9"], "comp_03.txt"),
+    "comp": (lambda folder: write_comp(folder, COMP_ROWS), comp_argv(COMP_ROWS), "comp.txt"),
+    "comp_terminals": (lambda folder: write_comp(folder, COMP_ROWS), comp_argv(COMP_ROWS), "comp_terminals.txt"),
     "wake": (write_wake, ["wake", "3.0e9"], "wake.txt"),
     "chain": (write_chain, ["chain", "--gain", "8.5e9:5e-9:19e-9", "--sleep", "25e-9:35e-9"], "chain.txt"),
     "stab": (

@@ -109,3 +109,30 @@ def test_startup_not_settled_at_end_fails():
     time, reference, enable = startup_record(wake_tau=200e-9)
     with pytest.raises(MeasurementError):
         settling.startup_times(time, reference, enable, 1e-6, (1.3e-6, 1.4e-6), 1.5e-6, (1.9e-6, 2e-6))
+
+
+# END OF A PULSE
+
+def pulse(time, edges):
+    level = np.zeros(time.size)
+    for rise, fall in edges:
+        level += np.clip((time - rise + 0.05e-9) / 0.1e-9, 0, 1) * np.clip((fall + 0.05e-9 - time) / 0.1e-9, 0, 1)
+    return 1.2 * level
+
+
+def test_pulse_end_takes_the_fall_of_the_last_pulse_after_the_start():
+    time = np.linspace(0, 200e-9, 20001)
+    fc = pulse(time, [(10e-9, 20e-9), (60e-9, 90e-9), (130e-9, 150e-9)])
+    assert settling.pulse_end(time, fc, 50e-9, "fc") == pytest.approx(150e-9, abs=1e-12)
+    assert settling.pulse_end(time, fc, 100e-9, "fc") == pytest.approx(150e-9, abs=1e-12)
+    assert settling.pulse_end(time, pulse(time, [(60e-9, 90e-9)]), 50e-9, "fc") == pytest.approx(90e-9, abs=1e-12)
+
+
+def test_pulse_still_high_or_never_raised_fails():
+    time = np.linspace(0, 200e-9, 20001)
+    with pytest.raises(MeasurementError, match="still high"):
+        settling.pulse_end(time, pulse(time, [(60e-9, 300e-9)]), 50e-9, "fc")
+    with pytest.raises(MeasurementError, match="does not rise after"):
+        settling.pulse_end(time, pulse(time, [(10e-9, 20e-9)]), 50e-9, "fc")
+    with pytest.raises(MeasurementError, match="fc never moves"):
+        settling.pulse_end(time, np.zeros(time.size), 50e-9, "fc")

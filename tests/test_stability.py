@@ -90,3 +90,17 @@ def test_greatest_delta_over_frequency(worst):
     main[worst] = four_port(ATTENUATOR, strong)
     result = stability.figures(FREQUENCY, impedance_matrix(repeat(ATTENUATOR), quiet, main))
     assert result["delta_max"] == pytest.approx(0.51)
+
+
+@pytest.mark.parametrize("strong_in", ["driver", "main"])
+def test_delta_of_each_two_port(strong_in):
+    strong = np.array([[0.9, 0.1], [3.0, 0.9]], dtype=complex)   # |delta| 0.51
+    quiet = repeat(four_port(ATTENUATOR, ATTENUATOR))
+    loud = repeat(four_port(ATTENUATOR, strong))
+    driver, main = (loud, quiet) if strong_in == "driver" else (quiet, loud)
+    result = stability.figures(FREQUENCY, impedance_matrix(repeat(ACTIVE), driver, main))
+    other = "main" if strong_in == "driver" else "driver"
+    assert result["delta_chain"] == pytest.approx(0.2)
+    assert result[f"delta_cm_{strong_in}"] == pytest.approx(0.51)
+    assert result[f"delta_cm_{other}"] == pytest.approx(0.25)
+    assert result["delta_max"] == pytest.approx(0.51)
