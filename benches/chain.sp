@@ -10,7 +10,10 @@ vio vdd_io 0 {vdd_io}
 * PINS
 * Wake in X at 25 ns, sleep at 145 ns, band to S while asleep at 165 ns,
 * wake in S at 215 ns, band change to X while enabled at 345 ns.
-vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+* The clock is a sine about half supply, where the RTL's input bridge switches, so its edges
+* fall where a square clock's would. The corners of a square clock are breakpoints, and each
+* one leaves a glitch of about 0.1 dB in the RF envelope.
+vclk clk_src 0 sin({vdd/2} {vdd/2} 100e6)
 vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
 ven en_src 0 pwl(0 0 25n 0 25.1n {vdd} 145n {vdd} 145.1n 0 215n 0 215.1n {vdd})
 vband band_src 0 pwl(0 {vdd} 165n {vdd} 165.1n 0 345n 0 345.1n {vdd})

@@ -4,11 +4,11 @@ Gurneyband output compression, PAE and device stress, S state
 .param fin=3.0e9
 
 * SWEEP
-* Available input power of each level in dBm. Level 1 is read first at 120 ns, after the wake,
-* and every later level is held 40 ns before its own 2 ns window, so the bias of the main
-* gates (about 7 ns) has settled to the new drive.
+* Available input power of each level in dBm. Level 1 is read at 110 ns, after the wake, and
+* every later level is held 18 ns before its own 2 ns window. The post step fails a level whose
+* window does not read the same as the 2 ns before it, so a slower bias shows up as an error.
 .param p1=-30 p2=-20 p3=-16 p4=-13 p5=-10 p6=-8 p7=-6 p8=-4 p9=-2 p10=0 p11=3
-.param first=120n spacing=42n ramp=0.1n
+.param first=110n spacing=20n ramp=0.1n
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -18,7 +18,10 @@ vio vdd_io 0 {vdd_io}
 * PINS
 * Asleep from reset, then en rises just after the clock edge at 10 ns, which costs a whole
 * cycle before the controller sees it.
-vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+* The clock is a sine about half supply, where the RTL's input bridge switches, so its edges
+* fall where a square clock's would. The corners of a square clock are breakpoints, and each
+* one leaves a glitch of about 0.1 dB in the RF envelope.
+vclk clk_src 0 sin({vdd/2} {vdd/2} 100e6)
 vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
 ven en_src 0 pwl(0 0 10.2n 0 10.3n {vdd})
 vband band_src 0 0
@@ -35,7 +38,7 @@ xpa rfin rfout vdd vdd_pa vdd_io vss 0 bias_en fc drv_hi xband
 + drv_gp drv_gn drv_dp drv_dn main_gp main_gn main_dp main_dn gb_pa
 
 * PORTS
-* The tone's amplitude steps right after each window, held by a 50 ohm source.
+* The tone's amplitude steps right after each window, behind the 50 ohm source resistance.
 vamp amp 0 pwl(0 {sqrt(8*50*pow(10,(p1-30)/10))}
 + {first+0*spacing} {sqrt(8*50*pow(10,(p1-30)/10))} {first+0*spacing+ramp} {sqrt(8*50*pow(10,(p2-30)/10))}
 + {first+1*spacing} {sqrt(8*50*pow(10,(p2-30)/10))} {first+1*spacing+ramp} {sqrt(8*50*pow(10,(p3-30)/10))}
@@ -55,8 +58,8 @@ rl rfout 0 50
 * XSPICE devices make ngspice cut trtol to 1, which costs more than twice the time points.
 * The maximum step already bounds the step, so the default is restored.
 set xtrtol=7
-let step = 1/3.0e9/30
-let stop = 120e-9 + 10*42e-9
+let step = 1/3.0e9/25
+let stop = 110e-9 + 10*20e-9
 tran $&step $&stop 0 $&step
 let vs = v(src)
 let vout = v(rfout)

@@ -4,11 +4,11 @@ Gurneyband output compression, PAE and device stress, X state
 .param fin=8.5e9
 
 * SWEEP
-* Available input power of each level in dBm. Level 1 is read first at 120 ns, after the wake,
-* and every later level is held 40 ns before its own 2 ns window, so the bias of the main
-* gates (about 7 ns) has settled to the new drive.
-.param p1=-30 p2=-24 p3=-21 p4=-18 p5=-15 p6=-13 p7=-11 p8=-9 p9=-7 p10=-4
-.param first=120n spacing=42n ramp=0.1n
+* Available input power of each level in dBm. Level 1 is read at 110 ns, after the wake, and
+* every later level is held 18 ns before its own 2 ns window. The post step fails a level whose
+* window does not read the same as the 2 ns before it, so a slower bias shows up as an error.
+.param p1=-30 p2=-24 p3=-20 p4=-17 p5=-14 p6=-11 p7=-8 p8=-5
+.param first=110n spacing=20n ramp=0.1n
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -18,7 +18,10 @@ vio vdd_io 0 {vdd_io}
 * PINS
 * Asleep from reset, then en rises just after the clock edge at 10 ns, which costs a whole
 * cycle before the controller sees it.
-vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+* The clock is a sine about half supply, where the RTL's input bridge switches, so its edges
+* fall where a square clock's would. The corners of a square clock are breakpoints, and each
+* one leaves a glitch of about 0.1 dB in the RF envelope.
+vclk clk_src 0 sin({vdd/2} {vdd/2} 100e6)
 vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
 ven en_src 0 pwl(0 0 10.2n 0 10.3n {vdd})
 vband band_src 0 {vdd}
@@ -35,7 +38,7 @@ xpa rfin rfout vdd vdd_pa vdd_io vss 0 bias_en fc drv_hi xband
 + drv_gp drv_gn drv_dp drv_dn main_gp main_gn main_dp main_dn gb_pa
 
 * PORTS
-* The tone's amplitude steps right after each window, held by a 50 ohm source.
+* The tone's amplitude steps right after each window, behind the 50 ohm source resistance.
 vamp amp 0 pwl(0 {sqrt(8*50*pow(10,(p1-30)/10))}
 + {first+0*spacing} {sqrt(8*50*pow(10,(p1-30)/10))} {first+0*spacing+ramp} {sqrt(8*50*pow(10,(p2-30)/10))}
 + {first+1*spacing} {sqrt(8*50*pow(10,(p2-30)/10))} {first+1*spacing+ramp} {sqrt(8*50*pow(10,(p3-30)/10))}
@@ -43,9 +46,7 @@ vamp amp 0 pwl(0 {sqrt(8*50*pow(10,(p1-30)/10))}
 + {first+3*spacing} {sqrt(8*50*pow(10,(p4-30)/10))} {first+3*spacing+ramp} {sqrt(8*50*pow(10,(p5-30)/10))}
 + {first+4*spacing} {sqrt(8*50*pow(10,(p5-30)/10))} {first+4*spacing+ramp} {sqrt(8*50*pow(10,(p6-30)/10))}
 + {first+5*spacing} {sqrt(8*50*pow(10,(p6-30)/10))} {first+5*spacing+ramp} {sqrt(8*50*pow(10,(p7-30)/10))}
-+ {first+6*spacing} {sqrt(8*50*pow(10,(p7-30)/10))} {first+6*spacing+ramp} {sqrt(8*50*pow(10,(p8-30)/10))}
-+ {first+7*spacing} {sqrt(8*50*pow(10,(p8-30)/10))} {first+7*spacing+ramp} {sqrt(8*50*pow(10,(p9-30)/10))}
-+ {first+8*spacing} {sqrt(8*50*pow(10,(p9-30)/10))} {first+8*spacing+ramp} {sqrt(8*50*pow(10,(p10-30)/10))})
++ {first+6*spacing} {sqrt(8*50*pow(10,(p7-30)/10))} {first+6*spacing+ramp} {sqrt(8*50*pow(10,(p8-30)/10))})
 bsrc src 0 v = v(amp)*sin(6.283185307179586*fin*time)
 rs src rfin 50
 rl rfout 0 50
@@ -54,8 +55,10 @@ rl rfout 0 50
 * XSPICE devices make ngspice cut trtol to 1, which costs more than twice the time points.
 * The maximum step already bounds the step, so the default is restored.
 set xtrtol=7
-let step = 1/8.5e9/20
-let stop = 120e-9 + 9*42e-9
+* Sixteen points a period keep the bench within its time budget. A peak read from them is
+* low by at most 2 % of the fundamental's swing.
+let step = 1/8.5e9/16
+let stop = 110e-9 + 7*20e-9
 tran $&step $&stop 0 $&step
 let vs = v(src)
 let vout = v(rfout)

@@ -11,7 +11,10 @@ vio vdd_io 0 {vdd_io}
 * 100 MHz clock, rising edges on every 10 ns. en and band change together just after the
 * edge at 20 ns, so the controller sees them a whole cycle late (the worst case), with the
 * chain asleep in the other band until then.
-vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+* The clock is a sine about half supply, where the RTL's input bridge switches, so its edges
+* fall where a square clock's would. The corners of a square clock are breakpoints, and each
+* one leaves a glitch of about 0.1 dB in the RF envelope.
+vclk clk_src 0 sin({vdd/2} {vdd/2} 100e6)
 vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
 ven en_src 0 pwl(0 0 20.2n 0 20.3n {vdd})
 vband band_src 0 pwl(0 0 20.2n 0 20.3n {vdd})
