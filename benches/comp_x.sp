@@ -55,9 +55,9 @@ rl rfout 0 50
 * XSPICE devices make ngspice cut trtol to 1, which costs more than twice the time points.
 * The maximum step already bounds the step, so the default is restored.
 set xtrtol=7
-* Sixteen points a period keep the bench within its time budget. A peak read from them is
-* low by at most 2 % of the fundamental's swing.
-let step = 1/8.5e9/16
+* Gear integration damps the tuned networks at coarse steps: sixteen points a period cost
+* 2.9 dB of small-signal gain in X against 25 points, so both comp benches take 25.
+let step = 1/8.5e9/25
 let stop = 110e-9 + 7*20e-9
 tran $&step $&stop 0 $&step
 let vs = v(src)

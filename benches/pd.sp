@@ -31,11 +31,11 @@ rs rfin 0 50
 rl rfout 0 50
 
 .control
-* Ten clock cycles from 130 ns, when the bias has decayed, average the clock's own current.
-tran 0.2n 230n
-meas tran idd_avg avg i(vdd) from=130n to=230n
-meas tran ipa_avg avg i(vpa) from=130n to=230n
-meas tran iio_avg avg i(vio) from=130n to=230n
+* Five clock cycles from 130 ns, when the bias has decayed, average the clock's own current.
+tran 0.2n 180n
+meas tran idd_avg avg i(vdd) from=130n to=180n
+meas tran ipa_avg avg i(vpa) from=130n to=180n
+meas tran iio_avg avg i(vio) from=130n to=180n
 let ipd = -1e6*(idd_avg + ipa_avg + iio_avg)
 let iio_ua = -1e6*iio_avg
 echo "ipd_ua = $&ipd"

@@ -9,11 +9,11 @@ vio vdd_io 0 {vdd_io}
 
 * PINS
 * Wake in S just after the clock edge at 10 ns, then a band change to X while enabled just
-* after the edge at 100 ns.
+* after the edge at 90 ns. Each state is read over one whole clock cycle.
 vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
 ven en_src 0 pwl(0 0 10.2n 0 10.3n {vdd})
-vband band_src 0 pwl(0 0 100.2n 0 100.3n {vdd})
+vband band_src 0 pwl(0 0 90.2n 0 90.3n {vdd})
 rclk clk_src clk 50
 rrst rst_src rst_n 50
 ren en_src en 50
@@ -31,16 +31,16 @@ rs rfin 0 50
 rl rfout 0 50
 
 .control
-tran 0.2n 190n
+tran 0.2n 170n
 let pdc = v(vdd)*(-i(vdd)) + v(vdd_pa)*(-i(vpa)) + v(vdd_io)*(-i(vio))
 let iio = -i(vio)
 let vcmain = v(xpa.vc_main)
-meas tran pdc_s avg pdc from=80n to=100n
-meas tran pdc_x avg pdc from=170n to=190n
-meas tran iio_s avg iio from=80n to=100n
-meas tran iio_x avg iio from=170n to=190n
-meas tran vcmain_s avg vcmain from=80n to=100n
-meas tran vcmain_x avg vcmain from=170n to=190n
+meas tran pdc_s avg pdc from=80n to=90n
+meas tran pdc_x avg pdc from=160n to=170n
+meas tran iio_s avg iio from=80n to=90n
+meas tran iio_x avg iio from=160n to=170n
+meas tran vcmain_s avg vcmain from=80n to=90n
+meas tran vcmain_x avg vcmain from=160n to=170n
 let pdc_s_mw = 1e3*pdc_s
 let pdc_x_mw = 1e3*pdc_x
 let iio_s_ma = 1e3*iio_s

@@ -89,3 +89,11 @@ def test_bad_files_fail(tmp_path, text, reason):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasurementError, match="missing"):
         wrdata.read(tmp_path / "none.txt", ["time"])
+
+
+def test_all_columns_when_no_names_are_given(tmp_path):
+    time = np.linspace(0, 1e-9, 5)
+    write_wrdata(tmp_path / "all.txt", "time", time, {"Imain": 2 * time, "lv_m1_d": 3 * time})
+    vectors = wrdata.read(tmp_path / "all.txt")
+    assert sorted(vectors) == ["imain", "lv_m1_d", "time"]
+    assert vectors["lv_m1_d"] == pytest.approx(3 * time)
