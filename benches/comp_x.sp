@@ -52,8 +52,8 @@ rs src rfin 50
 rl rfout 0 50
 
 .control
-* XSPICE devices make ngspice cut trtol to 1, which costs more than twice the time points.
-* The maximum step already bounds the step, so the default is restored.
+* XSPICE devices make ngspice cut trtol to 1, which doubles the time points. The default is
+* restored, as on the benches without them.
 set xtrtol=7
 * Gear integration damps the tuned networks at coarse steps: sixteen points a period cost
 * 2.9 dB of small-signal gain in X against 25 points, so both comp benches take 25.

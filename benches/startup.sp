@@ -34,8 +34,8 @@ rs rfin 0 50
 rl rfout 0 50
 
 .control
-* XSPICE devices make ngspice cut trtol to 1, which costs more than twice the time points.
-* The maximum step already bounds the step, so the default is restored.
+* XSPICE devices make ngspice cut trtol to 1, which doubles the time points. The default is
+* restored, as on the benches without them.
 set xtrtol=7
 tran 0.2n 450n
 let vref = v(xpa.xbias.rref_top) - v(xpa.xbias.rref_bot)

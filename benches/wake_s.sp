@@ -37,8 +37,8 @@ rs src rfin 50
 rl rfout 0 50
 
 .control
-* XSPICE devices make ngspice cut trtol to 1, which costs more than twice the time points.
-* The maximum step already bounds the step, so the default is restored.
+* XSPICE devices make ngspice cut trtol to 1, which doubles the time points. The default is
+* restored, as on the benches without them.
 set xtrtol=7
 let step = 1/3.0e9/20
 tran $&step 180n 0 $&step
