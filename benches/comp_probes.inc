@@ -30,11 +30,11 @@ let lv_main_m2_g = v(main_gn)
 let lv_main_m2_s = v(xpa.src_main)
 let lv_main_m2_b = v(vss)
 let hv_main_m3_d = v(main_dp)
-let hv_main_m3_g = v(xpa.vc_main)
+let hv_main_m3_g = v(xpa.xcore.xmain.cgp)
 let hv_main_m3_s = v(xpa.xcore.xmain.xp)
 let hv_main_m3_b = v(vss)
 let hv_main_m4_d = v(main_dn)
-let hv_main_m4_g = v(xpa.vc_main)
+let hv_main_m4_g = v(xpa.xcore.xmain.cgn)
 let hv_main_m4_s = v(xpa.xcore.xmain.xn)
 let hv_main_m4_b = v(vss)
 
@@ -52,6 +52,56 @@ let hv_s2_m2_g = v(xpa.xcore.xs2.gate2)
 let hv_s2_m2_s = v(xpa.xcore.xs2.y)
 let hv_s2_m2_b = v(vss)
 
+* BIAS ON VDD_IO AND VC_MAIN
+let hv_bias_mhpi_d = v(xpa.xbias.pgate_io)
+let hv_bias_mhpi_g = v(xpa.xbias.pgate_io)
+let hv_bias_mhpi_s = v(xpa.vdd_io_chip)
+let hv_bias_mhpi_b = v(xpa.vdd_io_chip)
+let hv_bias_mhsi_d = v(xpa.vc_main)
+let hv_bias_mhsi_g = v(xpa.xbias.pgate_io)
+let hv_bias_mhsi_s = v(xpa.vdd_io_chip)
+let hv_bias_mhsi_b = v(xpa.vdd_io_chip)
+let hv_bias_mhki_d = v(xpa.xbias.pgate_io)
+let hv_bias_mhki_g = v(xpa.en_pa)
+let hv_bias_mhki_s = v(xpa.xbias.sink_io)
+let hv_bias_mhki_b = v(vss)
+let lv_bias_mnki_d = v(xpa.xbias.sink_io)
+let lv_bias_mnki_g = v(xpa.xbias.nsink)
+let lv_bias_mnki_s = v(vss)
+let lv_bias_mnki_b = v(vss)
+let hv_bias_mhrc_d = v(xpa.vc_main)
+let hv_bias_mhrc_g = v(xpa.vc_main)
+let hv_bias_mhrc_s = v(xpa.xbias.stack_top)
+let hv_bias_mhrc_b = v(vss)
+let lv_bias_mnstk1_d = v(xpa.xbias.stack_top)
+let lv_bias_mnstk1_g = v(xpa.xbias.stack_top)
+let lv_bias_mnstk1_s = v(xpa.xbias.stack_mid)
+let lv_bias_mnstk1_b = v(vss)
+let lv_bias_mnstk2_d = v(xpa.xbias.stack_mid)
+let lv_bias_mnstk2_g = v(xpa.xbias.stack_mid)
+let lv_bias_mnstk2_s = v(xpa.xbias.stack_bot)
+let lv_bias_mnstk2_b = v(vss)
+let lv_bias_mnste_d = v(xpa.xbias.stack_bot)
+let lv_bias_mnste_g = v(xpa.xbias.bias_en_buf)
+let lv_bias_mnste_s = v(vss)
+let lv_bias_mnste_b = v(vss)
+let hv_bias_mhhs_d = v(xpa.vc_main)
+let hv_bias_mhhs_g = v(xpa.xbias.hold_g)
+let hv_bias_mhhs_s = v(xpa.vdd_pa_quiet)
+let hv_bias_mhhs_b = v(vss)
+let hv_bias_mhhr_d = v(xpa.xbias.hold_g)
+let hv_bias_mhhr_g = v(xpa.xbias.bias_en_buf)
+let hv_bias_mhhr_s = v(vss)
+let hv_bias_mhhr_b = v(vss)
+let hv_bias_mhcm_d = v(xpa.vb_main)
+let hv_bias_mhcm_g = v(xpa.xbias.hold_g)
+let hv_bias_mhcm_s = v(vss)
+let hv_bias_mhcm_b = v(vss)
+let hv_bias_mhcd_d = v(xpa.vb_drv)
+let hv_bias_mhcd_g = v(xpa.xbias.hold_g)
+let hv_bias_mhcd_s = v(vss)
+let hv_bias_mhcd_b = v(vss)
+
 * MAIN-STAGE CURRENT
 * The centre-tap wire carries the drain current of the main stage and nothing else at DC.
 let imain = i(l.xpa.xw_pa.l1)
@@ -65,4 +115,10 @@ wrdata comp_terminals.txt imain
 + hv_main_m3_d hv_main_m3_g hv_main_m3_s hv_main_m3_b hv_main_m4_d hv_main_m4_g hv_main_m4_s hv_main_m4_b
 + hv_s1_m1_d hv_s1_m1_g hv_s1_m1_s hv_s1_m1_b
 + hv_s2_m1_d hv_s2_m1_g hv_s2_m1_s hv_s2_m1_b hv_s2_m2_d hv_s2_m2_g hv_s2_m2_s hv_s2_m2_b
++ hv_bias_mhpi_d hv_bias_mhpi_g hv_bias_mhpi_s hv_bias_mhpi_b hv_bias_mhsi_d hv_bias_mhsi_g hv_bias_mhsi_s hv_bias_mhsi_b
++ hv_bias_mhki_d hv_bias_mhki_g hv_bias_mhki_s hv_bias_mhki_b lv_bias_mnki_d lv_bias_mnki_g lv_bias_mnki_s lv_bias_mnki_b
++ hv_bias_mhrc_d hv_bias_mhrc_g hv_bias_mhrc_s hv_bias_mhrc_b lv_bias_mnstk1_d lv_bias_mnstk1_g lv_bias_mnstk1_s lv_bias_mnstk1_b
++ lv_bias_mnstk2_d lv_bias_mnstk2_g lv_bias_mnstk2_s lv_bias_mnstk2_b lv_bias_mnste_d lv_bias_mnste_g lv_bias_mnste_s lv_bias_mnste_b
++ hv_bias_mhhs_d hv_bias_mhhs_g hv_bias_mhhs_s hv_bias_mhhs_b hv_bias_mhhr_d hv_bias_mhhr_g hv_bias_mhhr_s hv_bias_mhhr_b
++ hv_bias_mhcm_d hv_bias_mhcm_g hv_bias_mhcm_s hv_bias_mhcm_b hv_bias_mhcd_d hv_bias_mhcd_g hv_bias_mhcd_s hv_bias_mhcd_b
 .endc
