@@ -106,25 +106,25 @@ C {lab_pin.sym} 880 900 0 0 {name=l60 sig_type=std_logic lab=bias_en_buf}
 C {lab_pin.sym} 920 930 0 1 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 900 0 1 {name=l62 sig_type=std_logic lab=vss}
 T {shared by both sides, so its drop cancels} 960 880 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1080 0 0 {name=MPNS l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1080 0 0 {name=MPNS l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1050 0 1 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 1080 0 0 {name=l64 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 920 1110 0 1 {name=l65 sig_type=std_logic lab=nsink}
 C {lab_pin.sym} 920 1080 0 1 {name=l66 sig_type=std_logic lab=vdd}
-T {50 uA to the sink diode} 960 1060 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1260 0 0 {name=MNNS l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {100 uA, so the sink gates settle early in fc} 960 1060 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1260 0 0 {name=MNNS l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1230 0 1 {name=l67 sig_type=std_logic lab=nsink}
 C {lab_pin.sym} 880 1260 0 0 {name=l68 sig_type=std_logic lab=nsink}
 C {lab_pin.sym} 920 1290 0 1 {name=l69 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 1260 0 1 {name=l70 sig_type=std_logic lab=vss}
 T {sink unit, 12.5 uA a finger, long for output resistance} 960 1240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 1440 0 0 {name=MPNF l=0.5u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 1440 0 0 {name=MPNF l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 920 1410 0 1 {name=l71 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 880 1440 0 0 {name=l72 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 920 1470 0 1 {name=l73 sig_type=std_logic lab=nsink_fast}
 C {lab_pin.sym} 920 1440 0 1 {name=l74 sig_type=std_logic lab=vdd}
-T {50 uA} 960 1420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1620 0 0 {name=MNNF l=1u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {200 uA, so the fast sink gates settle early in fc} 960 1420 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1620 0 0 {name=MNNF l=1u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 1590 0 1 {name=l75 sig_type=std_logic lab=nsink_fast}
 C {lab_pin.sym} 880 1620 0 0 {name=l76 sig_type=std_logic lab=nsink_fast}
 C {lab_pin.sym} 920 1650 0 1 {name=l77 sig_type=std_logic lab=vss}
@@ -393,12 +393,12 @@ C {lab_pin.sym} 5380 360 0 0 {name=l3010 sig_type=std_logic lab=pgate_main}
 C {lab_pin.sym} 5420 390 0 1 {name=l3011 sig_type=std_logic lab=rep_main_top}
 C {lab_pin.sym} 5420 360 0 1 {name=l3012 sig_type=std_logic lab=vdd_pa}
 T {1:1, replica plus level-shift current} 5460 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5400 540 0 0 {name=MHFM l=0.4u w=320u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5400 540 0 0 {name=MHFM l=0.4u w=640u ng=128 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5420 510 0 1 {name=l3013 sig_type=std_logic lab=vdd_pa}
 C {lab_pin.sym} 5380 540 0 0 {name=l3014 sig_type=std_logic lab=pgate_main_fast}
 C {lab_pin.sym} 5420 570 0 1 {name=l3015 sig_type=std_logic lab=fast_main_top}
 C {lab_pin.sym} 5420 540 0 1 {name=l3016 sig_type=std_logic lab=vdd_pa}
-T {4x MHSM, fast copy} 5460 520 0 0 0.3 0.3 {}
+T {8x MHSM, fast copy} 5460 520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5400 720 0 0 {name=MHPMF l=0.4u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5420 690 0 1 {name=l3017 sig_type=std_logic lab=vdd_pa}
 C {lab_pin.sym} 5380 720 0 0 {name=l3018 sig_type=std_logic lab=pgate_main_fast}
@@ -420,7 +420,7 @@ C {lab_pin.sym} 5420 1230 0 1 {name=l3029 sig_type=std_logic lab=sink_main_fast}
 C {lab_pin.sym} 5380 1260 0 0 {name=l3030 sig_type=std_logic lab=nsink_fast}
 C {lab_pin.sym} 5420 1290 0 1 {name=l3031 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5420 1260 0 1 {name=l3032 sig_type=std_logic lab=vss}
-T {15 units for S, 4x replica plus 8x level shift} 5460 1240 0 0 0.3 0.3 {}
+T {15 units for S, 8x replica plus 16x level shift once MHFM copies them 8 times} 5460 1240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5400 1440 0 0 {name=MNKMFX l=1u w=36u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5420 1410 0 1 {name=l3033 sig_type=std_logic lab=sink_main_fast_x}
 C {lab_pin.sym} 5380 1440 0 0 {name=l3034 sig_type=std_logic lab=nsink_fast}
@@ -510,44 +510,44 @@ C {lab_pin.sym} 6300 1770 0 1 {name=l3087 sig_type=std_logic lab=dec_main}
 C {lab_pin.sym} 6300 1830 0 1 {name=l3088 sig_type=std_logic lab=vss}
 T {5 pF AC ground} 6340 1780 0 0 0.3 0.3 {}
 T {MAIN FAST CHARGE} 7160 -120 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 7200 0 0 0 {name=MHFC l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7200 0 0 0 {name=MHFC l=0.45u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 7220 -30 0 1 {name=l3089 sig_type=std_logic lab=fast_main_top}
 C {lab_pin.sym} 7180 0 0 0 {name=l3090 sig_type=std_logic lab=vc_main}
 C {lab_pin.sym} 7220 30 0 1 {name=l3091 sig_type=std_logic lab=fast_main_mid}
 C {lab_pin.sym} 7220 0 0 1 {name=l3092 sig_type=std_logic lab=vss}
-T {4x the replica} 7260 -20 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7200 180 0 0 {name=MNFM l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8x the replica} 7260 -20 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7200 180 0 0 {name=MNFM l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7220 150 0 1 {name=l3093 sig_type=std_logic lab=fast_main_mid}
 C {lab_pin.sym} 7180 180 0 0 {name=l3094 sig_type=std_logic lab=vb_main}
 C {lab_pin.sym} 7220 210 0 1 {name=l3095 sig_type=std_logic lab=fast_main_src}
 C {lab_pin.sym} 7220 180 0 1 {name=l3096 sig_type=std_logic lab=vss}
-T {4x the replica} 7260 160 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 7200 360 0 0 {name=RSFM w=24e-6 l=2e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+T {8x the replica} 7260 160 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 7200 360 0 0 {name=RSFM w=48e-6 l=2e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 7200 330 0 1 {name=l3097 sig_type=std_logic lab=fast_main_src}
 C {lab_pin.sym} 7200 390 0 1 {name=l3098 sig_type=std_logic lab=vss}
-T {quarter of RSRM} 7240 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 7200 540 0 0 {name=RLFM w=8e-6 l=36e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+T {eighth of RSRM} 7240 340 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 7200 540 0 0 {name=RLFM w=16e-6 l=36e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 7200 510 0 1 {name=l3099 sig_type=std_logic lab=fast_main_top}
 C {lab_pin.sym} 7200 570 0 1 {name=l3100 sig_type=std_logic lab=fast_main_link}
-T {eighth of RLSM, so it does not throttle the charge current} 7240 520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7200 720 0 0 {name=MNLG l=1u w=48u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sixteenth of RLSM, so it does not throttle the charge current} 7240 520 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7200 720 0 0 {name=MNLG l=1u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7220 690 0 1 {name=l3101 sig_type=std_logic lab=ls_main_fast}
 C {lab_pin.sym} 7180 720 0 0 {name=l3102 sig_type=std_logic lab=nsink_fast}
 C {lab_pin.sym} 7220 750 0 1 {name=l3103 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 7220 720 0 1 {name=l3104 sig_type=std_logic lab=vss}
-T {300 uA, 8x MNLM} 7260 700 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7200 900 0 0 {name=MNLGS l=1u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {600 uA, 16x MNLM} 7260 700 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7200 900 0 0 {name=MNLGS l=1u w=64u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7220 870 0 1 {name=l3105 sig_type=std_logic lab=ls_main_fast_s}
 C {lab_pin.sym} 7180 900 0 0 {name=l3106 sig_type=std_logic lab=nsink_fast}
 C {lab_pin.sym} 7220 930 0 1 {name=l3107 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 7220 900 0 1 {name=l3108 sig_type=std_logic lab=vss}
-T {8x MNLMS} 7260 880 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7200 1080 0 0 {name=MNLGSS l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {16x MNLMS} 7260 880 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 7200 1080 0 0 {name=MNLGSS l=0.13u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 7220 1050 0 1 {name=l3109 sig_type=std_logic lab=ls_main_fast}
 C {lab_pin.sym} 7180 1080 0 0 {name=l3110 sig_type=std_logic lab=drv_hi_b}
 C {lab_pin.sym} 7220 1110 0 1 {name=l3111 sig_type=std_logic lab=ls_main_fast_s}
 C {lab_pin.sym} 7220 1080 0 1 {name=l3112 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 7200 1260 0 0 {name=MHLGS l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 7200 1260 0 0 {name=MHLGS l=0.45u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 7220 1230 0 1 {name=l3113 sig_type=std_logic lab=fast_main_link}
 C {lab_pin.sym} 7180 1260 0 0 {name=l3114 sig_type=std_logic lab=fc_pa}
 C {lab_pin.sym} 7220 1290 0 1 {name=l3115 sig_type=std_logic lab=ls_main_fast}
