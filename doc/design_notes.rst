@@ -54,6 +54,60 @@ Bias network
   with vdd at 0). hold_g, which is high unless bias_en is driven from vdd, now
   also clamps vb_main and vb_drv to vss, and the same run gives 5.7 uA from vdd_pa
   and 0.8 uA from vdd_io, with vc_main at vdd_pa.
+- At ss_hot and ss_cold, wake_s had not settled when the bench ended at 180 ns
+  (signoff sim wake_s at both corners). vb_main ended fc in S at 0.48 V and 0.42 V
+  against levels of 0.53 V and 0.57 V (scratch copies of wake_s without the tone).
+  The sink diodes nsink and nsink_fast each charged about 2 pF of sink gates from
+  50 uA, so the fast current started about 13 ns into fc, and the S fast copy then
+  had only four times the replica current (about 0.15 mA at ss_cold) for about
+  7 pF on vb_main. The slow loop cannot finish the charge after fc, because its
+  charge current drops across RLSM (about 9 kohm) and MHSM has only about 0.2 V
+  left at ss_hot, which gives a time constant near 60 ns. The sink
+  diodes now carry 100 uA and 200 uA at the same 12.5 uA a finger, and the fast
+  copy is eight times the replica with sixteen times the level-shift current
+  through a sixteenth of the resistor. vb_main now ends fc within 1 % of its level
+  in both states at every corner (scratch copies of wake_s and wake_x without the
+  tone), and the wake figures are in the table below.
+- Two other fixes for the same case were tried and dropped. A fast source from
+  vdd_io brought vb_main to 0.571 V at the end of fc at ss_hot, 34 mV above the
+  slow loop's level, because the fast pmos then stands about 1.9 V from its source
+  against its diode's 0.8 V, and at 0.4 um that adds about 20 % current. The slow
+  loop took 80 ns to pull it back. A level-shift resistor 22 % shorter in both
+  paths helped at ss_hot but left the replica cascode with 50 mV across it at
+  ss_cold (same scratch copies).
+- vc_main runs about 55 mV above the plan at the slow corners (table below),
+  because the two sg13_lv diodes in the stack follow the sg13_lv threshold. An off
+  common source's drain still stays under the 1.5 V limit: 1.18 V at ff_hot and
+  1.37 V at ss_cold, or 1.40 V with the drains held at 3.0 V (DC runs of gb_main
+  alone with its inputs at 0 and vc_main at each corner's level). The stack was
+  kept.
+- The vdd_io current follows the constant-gm reference, from 0.25 mA at ss_cold
+  to 0.66 mA at ff_hot. An rppd sink in place of MNKI, which sets the current by
+  vdd_io instead, still gave a ratio of 1.9 between those corners (scratch copies
+  of wake_s at ss_cold and ff_hot), so the mirror still takes its current from
+  nsink.
+
+With the fast copy at eight times the replica, the wake benches give the figures
+below (signoff sim wake_s and wake_x, one run a corner). The fc-end columns are
+vc_main when fc ends, the level is vc_main at the end of the wake_s run, and the
+vdd_io column is the awake current from the scratch copies. The printed peak of
+vc_main sits up to 3 mV above its level, which is the tone's ripple on the node.
+Averaged over 1 ns, vc_main comes within 1 mV of its level and never passes it.
+
+=======  ===========  ===========  =============  =============  =========  ===========
+Corner   wake_s (ns)  wake_x (ns)  fc end, S (V)  fc end, X (V)  Level (V)  vdd_io (mA)
+=======  ===========  ===========  =============  =============  =========  ===========
+tt       51.8         36.2         1.811          1.810          1.818      0.42
+ss_hot   48.6         43.5         1.883          1.873          1.925      0.40
+ss_cold  54.1         38.7         1.912          1.907          1.978      0.25
+ff_hot   37.3         38.4         1.699          1.698          1.700      0.66
+ff_cold  52.9         31.3         1.716          1.716          1.716      0.43
+=======  ===========  ===========  =============  =============  =========  ===========
+
+pd gives 5.1 uA at ff_hot (signoff sim pd), and the startup bench 6.3 ns at tt
+(signoff sim startup). With vdd held at 0 and vdd_pa and vdd_io up, the scratch
+copy of pd at ff_hot gives vc_main at vdd_pa, 0.82 uA from vdd_io and 8.1 uA from
+vdd_pa, against 5.7 uA from vdd_pa before the fast copy was doubled.
 
 RF chain
 --------

@@ -420,7 +420,7 @@ C {lab_pin.sym} 5420 1230 0 1 {name=l3029 sig_type=std_logic lab=sink_main_fast}
 C {lab_pin.sym} 5380 1260 0 0 {name=l3030 sig_type=std_logic lab=nsink_fast}
 C {lab_pin.sym} 5420 1290 0 1 {name=l3031 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5420 1260 0 1 {name=l3032 sig_type=std_logic lab=vss}
-T {15 units for S, 8x replica plus 16x level shift once MHFM copies them 8 times} 5460 1240 0 0 0.3 0.3 {}
+T {15 units for S, 8x replica plus 16x level shift} 5460 1240 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5400 1440 0 0 {name=MNKMFX l=1u w=36u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5420 1410 0 1 {name=l3033 sig_type=std_logic lab=sink_main_fast_x}
 C {lab_pin.sym} 5380 1440 0 0 {name=l3034 sig_type=std_logic lab=nsink_fast}
