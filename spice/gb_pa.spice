@@ -48,7 +48,8 @@ xpad_in pad_in bondpad size=80u shape=0 padtype=0
 xcpad_in pad_in vss cparasitic C=87f
 * The balun, the interstage and the output network were tuned together on the whole chain,
 * so the 3.0 GHz and 8.5 GHz responses each stay within 3 dB of the peak in their own state.
-xbalun pad_in vss drv_gp drv_gn vb_drv gb_balun lp=2.1n ls=4.8n k=0.7
+* The 6 nH secondary moves the input match toward 3 GHz at some cost in X gain.
+xbalun pad_in vss drv_gp drv_gn vb_drv gb_balun lp=2.1n ls=6.0n k=0.7
 
 * DRIVER AND INTERSTAGE
 xdrv drv_gp drv_gn drv_dp drv_dn vc_drv src_drv vss gb_driver

@@ -438,18 +438,18 @@ C {lab_pin.sym} 5380 1800 0 0 {name=l3042 sig_type=std_logic lab=en_pa}
 C {lab_pin.sym} 5420 1830 0 1 {name=l3043 sig_type=std_logic lab=sink_main}
 C {lab_pin.sym} 5420 1800 0 1 {name=l3044 sig_type=std_logic lab=vss}
 T {keeps vdd_pa off the lv sinks} 5460 1780 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5400 1980 0 0 {name=MNKM l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 1980 0 0 {name=MNKM l=1u w=22u ng=11 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5420 1950 0 1 {name=l3045 sig_type=std_logic lab=sink_main}
 C {lab_pin.sym} 5380 1980 0 0 {name=l3046 sig_type=std_logic lab=nsink}
 C {lab_pin.sym} 5420 2010 0 1 {name=l3047 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5420 1980 0 1 {name=l3048 sig_type=std_logic lab=vss}
-T {10 units for S, 3.75 mA a side} 5460 1960 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5400 2160 0 0 {name=MNKMX l=1u w=40u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {11 units for S, 4.5 mA a side. Each unit adds about 1.2 dB of S gain and costs about half a point of S PAE.} 5460 1960 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5400 2160 0 0 {name=MNKMX l=1u w=38u ng=19 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5420 2130 0 1 {name=l3049 sig_type=std_logic lab=sink_main_x}
 C {lab_pin.sym} 5380 2160 0 0 {name=l3050 sig_type=std_logic lab=nsink}
 C {lab_pin.sym} 5420 2190 0 1 {name=l3051 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5420 2160 0 1 {name=l3052 sig_type=std_logic lab=vss}
-T {20 more for X, 20 mA a side} 5460 2140 0 0 0.3 0.3 {}
+T {19 more for X, 20 mA a side} 5460 2140 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5400 2340 0 0 {name=MNKMXS l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5420 2310 0 1 {name=l3053 sig_type=std_logic lab=sink_main}
 C {lab_pin.sym} 5380 2340 0 0 {name=l3054 sig_type=std_logic lab=drv_hi}
