@@ -30,6 +30,13 @@ xpa rfin rfout vdd vdd_pa vdd_io vss 0 bias_en fc drv_hi xband
 rs rfin 0 50
 rl rfout 0 50
 
+* OPTIONS
+* The controller's clock edges ring on the ground bond wires, and at the default charge
+* tolerance that ringing takes most of the time points, each of which loads every kit cell.
+* 0.1 pC halves the time and moves the current by about 1 % (0.05 uA at ff_hot). 1 pC stops the
+* quiescent bench with a time step too small.
+.option chgtol=1e-13
+
 .control
 * Five clock cycles from 130 ns, when the bias has decayed, average the clock's own current.
 tran 0.2n 180n

@@ -30,6 +30,13 @@ xpa rfin rfout vdd vdd_pa vdd_io vss 0 bias_en fc drv_hi xband
 rs rfin 0 50
 rl rfout 0 50
 
+* OPTIONS
+* The controller's clock edges ring on the ground bond wires, and at the default charge
+* tolerance that ringing takes most of the time points, each of which loads every kit cell.
+* 0.1 pC halves the time and moves the figures by less than 0.01 %. 1 pC stops with a time
+* step too small.
+.option chgtol=1e-13
+
 .control
 tran 0.2n 170n
 let pdc = v(vdd)*(-i(vdd)) + v(vdd_pa)*(-i(vpa)) + v(vdd_io)*(-i(vio))
