@@ -8,15 +8,16 @@ vpa vdd_pa 0 {vdd_pa}
 vio vdd_io 0 {vdd_io}
 
 * PINS
-* Wake in X at 25 ns, sleep at 145 ns, band to S while asleep at 165 ns,
-* wake in S at 215 ns, band change to X while enabled at 345 ns.
+* Wake in X at 25 ns, sleep at 135 ns, band to S while asleep at 155 ns,
+* wake in S at 205 ns, band change to X while enabled at 315 ns. Each gain window starts
+* 100 ns after its event, the wake limit, and the next event follows as soon as it ends.
 * The clock is a sine about half supply, where the RTL's input bridge switches, so its edges
 * fall where a square clock's would. The corners of a square clock are breakpoints, and each
 * one leaves a glitch of about 0.1 dB in the RF envelope.
 vclk clk_src 0 sin({vdd/2} {vdd/2} 100e6)
 vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
-ven en_src 0 pwl(0 0 25n 0 25.1n {vdd} 145n {vdd} 145.1n 0 215n 0 215.1n {vdd})
-vband band_src 0 pwl(0 {vdd} 165n {vdd} 165.1n 0 345n 0 345.1n {vdd})
+ven en_src 0 pwl(0 0 25n 0 25.1n {vdd} 135n {vdd} 135.1n 0 205n 0 205.1n {vdd})
+vband band_src 0 pwl(0 {vdd} 155n {vdd} 155.1n 0 315n 0 315.1n {vdd})
 rclk clk_src clk 50
 rrst rst_src rst_n 50
 ren en_src en 50
@@ -40,8 +41,10 @@ rl rfout 0 50
 * XSPICE devices make ngspice cut trtol to 1, which doubles the time points. The default is
 * restored, as on the benches without them.
 set xtrtol=7
+* Gear integration damps the X tone at coarser steps. Against 30 points a period, 25 read the
+* X gain 0.39 dB low and 20 read it 1.38 dB low at tt, and the S gain moved by 0.01 dB.
 let step = 1/8.5e9/30
-tran $&step 465n 0 $&step
+tran $&step 425n 0 $&step
 let vs = v(src)
 let vout = v(rfout)
 let vdd = v(vdd)
