@@ -155,6 +155,53 @@ RF chain
   tt, -1.2 dBm OP1dB), because the interstage passes the main gates 11 dB less than
   the driver's drain voltage at 8.5 GHz. Interstage coupling of 0.8 halved that loss
   but took the X gain to 10.9 dB, so it was not kept.
+- The S gain was 11.1 dB at ss_hot (ac_s, signoff sim at ss_hot), under the 12 dB
+  row. At 3.75 mA a side the class AB main stage has little gm, and the balun matched
+  for X left a return loss of 2.1 dB at 3 GHz, about 4 dB of mismatch loss. The S
+  main current went to 11 sink units (4.5 mA a side, the X current unchanged) and the
+  balun secondary from 4.8 nH to 6.0 nH, which moves the input match toward 3 GHz.
+  The S gain is now 13.3 dB and the X gain 13.4 dB at ss_hot (ac_s and ac_x, signoff
+  sim at ss_hot).
+- A 0.15 pF cap_cmim at the input pad added 0.5 to 0.7 dB of S gain for almost no X
+  gain, but it took K of the chain two-port in X to 0.17 at tt and -0.04 at ff_cold
+  near 6.5 GHz (stab_x, signoff sim), so it was not kept. Without it K stays at 1.99
+  and 1.52.
+- The S-state PAE tries below are comp_s runs at tt (all three rails). The first row
+  is the chain before these changes (signoff sim), the second and the last are signoff
+  sim runs, and the rest are scratch copies of the signoff deck. "Input" means the
+  0.15 pF pad capacitor with the 6.0 nH balun secondary. The pad capacitor was later
+  dropped for stability, so those rows read about 0.5 dB high on S gain. The S gain
+  column is ac_s at ss_hot on the same chain, left blank where it was not run.
+
+  ====================================================  ==========  =========  =====
+  Change                                                 S gain at   OP1dB      PAE
+                                                         ss_hot      (dBm)      (%)
+  ====================================================  ==========  =========  =====
+  main stage as on main (10 units, driver 10 units)      11.1 dB     8.0        12.8
+  main 12 units                                          13.2 dB     7.4        11.8
+  main 10 units, input                                   12.7 dB     8.0        13.0
+  main 10 units, driver 8 units, input                   11.3 dB     8.0        13.5
+  main 10 units, input, 800 um common gate                           8.1        12.5
+  main 11 units, input, about 93 ohm drain load          13.0 dB     7.6        11.5
+  main 12 units, driver 8 units, input                               7.3        12.3
+  main 11 units, driver 9 units, input                   13.3 dB     7.6        12.5
+  committed: main 11 units, 6.0 nH balun secondary       13.3 dB     7.6        12.2
+  ====================================================  ==========  =========  =====
+
+  Every unit of S main current adds about 1.2 dB of gain at ss_hot and costs about half
+  a point of PAE, because the class AB stage then expands less before it compresses.
+  Two driver units are worth about half a point. The lower drain load (inner turn
+  0.95 nH, switched C2 0.73 pF, 93 + j18 ohm in omn) and the wider common gate both
+  compressed earlier and lost PAE, and the wider common gate cost 1.9 dB of X gain at
+  ss_hot (12.3 dB with 12 main units, scratch ac_x). With the 12 dB row at ss_hot
+  held with margin for the transient gain, which runs about 0.9 dB below the AC gain,
+  PAE stays near 12 % at tt.
+- comp_s at ss_hot gave no figure: its post step stopped at the first level, which
+  still moved 0.13 dB and 0.09 mA between its window and the one before, 100 ns after
+  the wake (signoff sim at ss_hot). A scratch copy with the S currents and balun as
+  they were before these changes stopped the same way (0.11 dB, 0.07 mA), so the S
+  bias is still settling at ss_hot when the first window opens, whatever the S main
+  current. At ff_cold the chain gives 12.8 % at 8.0 dBm (signoff sim).
 
 Controller and benches
 ----------------------
