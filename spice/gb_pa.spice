@@ -53,7 +53,11 @@ xbalun pad_in vss drv_gp drv_gn vb_drv gb_balun lp=2.1n ls=6.0n k=0.7
 
 * DRIVER AND INTERSTAGE
 xdrv drv_gp drv_gn drv_dp drv_dn vc_drv src_drv vss gb_driver
-xis drv_dp drv_dn vdd_chip main_gp main_gn sct_main gb_xfmr_is lp=2.45n ls=6.0n k=0.7
+* The interstage centre tap is fed through about 4.5 ohm, which sets the driver drains about
+* 85 mV under vdd in X and keeps their swing to bulk within 1.5 V up to compression.
+xr_ct_drv vdd_chip ct_drv vss rppd w=50e-6 l=0.65e-6 m=1 b=0
+xc_ct_drv ct_drv vss cap_cmim w=70e-6 l=70e-6 m=1
+xis drv_dp drv_dn ct_drv main_gp main_gn sct_main gb_xfmr_is lp=2.45n ls=6.0n k=0.7
 
 * MAIN GATE COMMON-MODE DAMPING
 * The secondary centre tap is fed through 20 ohm and loaded by 1.2 pF in series with
