@@ -202,6 +202,15 @@ RF chain
   they were before these changes stopped the same way (0.11 dB, 0.07 mA), so the S
   bias is still settling at ss_hot when the first window opens, whatever the S main
   current. At ff_cold the chain gives 12.8 % at 8.0 dBm (signoff sim).
+- With 11 S units the main fast charge, still sized for 10, leaves vb_main short of
+  its level when fc ends, and wake_s took 65.9 ns at tt (signoff sim) against 56.2 ns
+  before. The fast sinks must follow the S unit count.
+- In X the driver's drain to bulk reached 1.564 V up to compression at tt (comp_x,
+  signoff sim), because the drains sit at vdd on the interstage centre tap. The
+  centre tap is now fed through about 4.5 ohm with its own 7 pF, which lowers the
+  drains by about 85 mV in X and 40 mV in S. A scratch copy of comp_x at tt gave
+  1.450 V up to compression, OP1dB -1.88 dBm (-1.60 before) and 16.9 dB of
+  small-signal gain, and ac_x at ss_hot fell from 13.44 to 13.24 dB (signoff sim).
 
 Controller and benches
 ----------------------
