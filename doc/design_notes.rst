@@ -208,8 +208,8 @@ RF chain
 - In X the driver's drain to bulk reached 1.564 V up to compression at tt (comp_x,
   signoff sim), because the drains sit at vdd on the interstage centre tap. The
   centre tap is now fed through about 4.5 ohm with its own 7 pF, which lowers the
-  drains by about 85 mV in X and 40 mV in S. A scratch copy of comp_x at tt gave
-  1.450 V up to compression, OP1dB -1.88 dBm (-1.60 before) and 16.9 dB of
+  drains by about 85 mV in X and 40 mV in S. comp_x at tt now gives 1.450 V up to
+  compression (signoff sim), OP1dB -1.88 dBm (-1.60 before) and 16.9 dB of
   small-signal gain, and ac_x at ss_hot fell from 13.44 to 13.24 dB (signoff sim).
 
 Controller and benches
