@@ -2,7 +2,9 @@ op1db_x: output 1-dB compression at 8.5 GHz
 =============================================
 
 The row asks for at least 9 dBm at every corner. The best figure so far is
--4.1 dBm at tt (comp_x, signoff sim at tt, schematic), 13 dB short.
+-1.6 dBm at tt (comp_x, signoff sim at tt, schematic, the fourth attempt below),
+about 11 dB short. The row carries out_of_reach in the locked limits, and stays
+printed.
 
 Analysis
 --------
@@ -39,6 +41,16 @@ Attempts
    interstage search for a lower driver swing moved the X-state peak to 2.9 GHz, and
    lower driver current or drain shunts cost more gain than they saved. comp_x at
    tt: -4.13 dBm, saturation 2.07 dBm, gain 17.3 dB.
+
+4. Common gate biased from vdd_io (vc_main 1.82 V at tt), main stage 2 x 300 um
+   under 2 x 600 um at about 20 mA a side in class A, output network solved for
+   about 60 ohm at the drains in X. comp_x at tt gave -1.65 dBm, and -1.60 dBm once
+   the balun was moved toward S. Feeding the interstage centre tap through 4.5 ohm
+   lowered the driver drains by 85 mV, which holds them within 1.5 V to bulk up to
+   compression (1.45 V), and left -1.88 dBm. The stage study's limit for this stage
+   at the 50 ohm port is 5.5 dBm at tt, so the chain still loses about 7 dB to the
+   driver and interstage, and to an output network whose X efficiency fell to 40 %
+   once the inner turn was coupled at k 0.3 for the S load.
 
 Next
 ----
