@@ -29,8 +29,9 @@ misread, and *hidden* where a fault would escape the benches.
      - Knee line in the budget (45 uA/um peak at ss). Common gate sized
        2 x 2 mm / 0.45 um, its drain capacitance counted in C1. Load lines
        about 50 ohm (X) and 40 ohm (S) differential. The chain then showed
-       that 2 mm passes only a third of its current at 8.5 GHz, so the common
-       gate is 600 um at about 19 mA a side. Both rows are still open.
+       that 2 mm passes only a third of its current at 8.5 GHz, and the stage
+       was later resized around a common gate biased from vdd_io (R12, R13).
+       Both rows are still open.
      - comp_x and comp_s at every corner (op1db_x, pae_s)
    * - R2
      - With a 1.5 V gate the S2 stack is about 6 ohm. Moving C2 by 1.8 to
@@ -130,16 +131,23 @@ misread, and *hidden* where a fault would escape the benches.
        resistor in series with the decoupling capacitor in gb_bias, and the
        interstage centre tap has an RC damper of its own. The common-mode
        two-ports are taken at the gate and drain nodes with the windings and
-       the bias network in place. K holds at tt and the slow corners, but at
-       ff_hot and ff_cold the main stage's common-mode two-port is still below
-       1 near 7.2 GHz, and that stays open.
+       the bias network in place. The main stage's common-mode two-port still
+       fell below 1 near 7.2 GHz at the fast corners, until each common gate
+       took vc_main through about 470 ohm with 5 pF between the two gates, and
+       half of the vdd decoupling returned through 3 ohm. Least K is now 1.54
+       (stab_x at ff_cold).
      - stab_s, stab_x (k_s, k_x)
    * - W3
      - With 5 ns to settle and an 8 ns bias time constant, compression and PAE
        were read before the gate bias had recovered from the drive.
      - margin
-     - Every level that can compress is held for 40 ns (five bias time
-       constants) before its 2 ns window.
+     - Each comp bench is one transient after a single wake. Level 1 is read
+       100 ns after en, and every later level is held 18 ns (about two and a
+       half bias time constants) before its 2 ns window, because 40 ns put
+       comp_x over 10 CPU minutes. The post step fails any level whose window
+       differs from the 2 ns before it by more than 0.05 dB or 1 % of the
+       main current, so a level read before the bias has settled is an error,
+       not a figure.
      - comp_s, comp_x (op1db_x, pae_s)
    * - R12
      - sg13_hv at 0.45 um peaks at fT 14 GHz at tt and 11 GHz at ss_hot. Over

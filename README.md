@@ -34,64 +34,78 @@ held at vdd_pa by a switch that is on by default, and nothing on vdd_io conducts
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/gurneyband.toml` of `.ci/run`
-on a clean clone of this design, which ended SIGNOFF OPEN in 56 minutes on eight cores. The
-netlists are the schematic (transistors with junction areas computed by the models,
-estimated wire loads, lumped passives). No layout is drawn yet, so no figure is extracted.
-Each cell is the worst value of the row at that corner.
+Every figure below comes from `signoff sim signoff/gurneyband.toml BENCH --corner C
+--samples 0` on the schematic (transistors with junction areas computed by the models,
+estimated wire loads, lumped passives), one bench at one corner, on the design as
+committed. No layout is drawn yet, so no figure is extracted, and the mismatch rows run
+only in the whole sign-off. Each cell is the worst value of the row at that corner.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Bench | Bench time at tt |
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Bench | CPU a run at tt |
 |---|---|---|---|---|---|---|---|---|
-| gain_s | at least 12 dB | 16.9 | 12.8 | 13.4 | 18.7 | 18.7 | ac_s | 0.1 min |
-| gain_x | at least 12 dB | 18.0 | 12.8 | 15.1 | 17.2 | 19.5 | ac_x | 0.1 min |
-| bw_s | at least 0.6 GHz | 1.32 | 1.53 | 1.42 | 1.30 | 1.23 | ac_s | |
-| bw_x | at least 1.2 GHz | 1.57 | 2.06 | 1.95 | **0** | **0** | ac_x | |
-| op1db_x | at least 9 dBm | **-4.1** | **-9.8** | **-6.2** | **-4.0** | **0.2** | comp_x | 11.7 min |
-| pae_s | at least 15 % | **1.9** | **0.8** | **2.1** | **1.5** | **4.0** | comp_s | 5.3 min |
-| op1db_s (stretch) | at least 14 dBm | 0.8 | -3.7 | -0.9 | 1.4 | 4.5 | comp_s | |
-| pae_x (stretch) | at least 8 % | 0.6 | 0.2 | 0.6 | 0.4 | 1.4 | comp_x | |
-| wake_s | at most 100 ns | 47.1 | 68.2 | 71.2 | 37.9 | 49.9 | wake_s | 2.0 min |
-| wake_x | at most 100 ns | 42.1 | 67.0 | 68.4 | 36.4 | 34.2 | wake_x | 7.1 min |
-| ipd (ff_hot only) | at most 20 uA | | | | 3.8 | | pd | 5.5 min |
-| pdc_q (tt only) | at most 130 mW | 75.3 | | | | | quiescent | 4.0 min |
-| startup | at most 50 ns | 5.3 | 5.4 | 7.0 | 3.1 | 5.1 | startup | about 20 min |
-| k_s | at least 1 | 1.60 | 2.47 | 1.82 | **0.78** | **0.18** | stab_s | 0.2 min |
-| delta_s | at most 1 | 0.891 | 0.890 | 0.892 | 0.888 | 0.890 | stab_s | |
-| k_x | at least 1 | 1.48 | 2.42 | 1.78 | **0.90** | **0.29** | stab_x | 0.2 min |
-| delta_x | at most 1 | 0.889 | 0.892 | 0.892 | 0.884 | 0.884 | stab_x | |
-| function_tt, function | at least 12 dB | 16.8 | **11.9** | 13.3 | 16.9 | 18.7 | chain | 14.0 min |
-| gain_x_mismatch (16 samples at tt) | at least 12 dB | 17.5 | | | | | ac_x | |
-| pdc_q_mismatch (16 samples at tt) | at most 130 mW | 79.6 | | | | | quiescent | |
+| gain_s | at least 12 dB | 17.3 | 13.3 | 12.3 | 20.4 | 20.0 | ac_s | 0.1 min |
+| gain_x | at least 12 dB | 17.8 | 13.2 | 15.5 | 15.5 | 18.7 | ac_x | 0.1 min |
+| bw_s | at least 0.6 GHz | 0.71 | 0.75 | 0.75 | 0.69 | 0.68 | ac_s | |
+| bw_x | at least 1.2 GHz | 1.48 | 1.46 | 1.29 | 2.16 | 1.60 | ac_x | |
+| op1db_x (out of reach) | at least 9 dBm | **-1.9** | **-4.6** | **-2.7** | **-4.5** | **0.4** | comp_x | 7.1 min |
+| pae_s | at least 15 % | **12.1** | **10.9** | 16.4 | **8.0** | **12.8** | comp_s | 3.7 min |
+| op1db_s (stretch) | at least 14 dBm | 7.6 | 7.0 | 9.3 | 6.4 | 8.0 | comp_s | |
+| pae_x (stretch) | at least 8 % | 0.7 | 0.4 | 1.0 | 0.3 | 1.1 | comp_x | |
+| wake_s | at most 100 ns | 65.0 | 72.2 | 59.6 | 66.1 | 60.3 | wake_s | 1.5 min |
+| wake_x | at most 100 ns | 36.2 | 43.5 | 38.8 | 38.4 | 31.3 | wake_x | 3.0 min |
+| ipd (ff_hot only) | at most 20 uA | | | | 5.1 | | pd | 1.7 min |
+| pdc_q (tt only) | at most 130 mW | 88.2 | | | | | quiescent | 1.7 min |
+| startup | at most 50 ns | 6.3 | 5.4 | 8.3 | 3.3 | 6.2 | startup | 0.5 min |
+| k_s | at least 1 | 2.74 | 2.74 | 2.81 | 2.67 | 2.74 | stab_s | 0.3 min |
+| delta_s | at most 1 | 0.816 | 0.813 | 0.811 | 0.824 | 0.820 | stab_s | |
+| k_x | at least 1 | 2.01 | 2.42 | 2.15 | 2.27 | 1.54 | stab_x | 0.5 min |
+| delta_x | at most 1 | 0.814 | 0.812 | 0.806 | 0.824 | 0.824 | stab_x | |
+| function_tt, function | at least 12 dB | 17.1 | **11.9** | 12.3 | 15.1 | 18.5 | chain | 14 min |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | | logic | under 0.1 min |
 
 Figures in bold miss their row and stand in signoff/pending with their reasons. The rows
-model_op1db_x, flow_setup, flow_hold and flow_route have no bench yet. Bench times are the
-wall time of one single-threaded `signoff sim` run at tt with other runs sharing the machine.
-In one corner of comp_x the operating point converged only through ngspice's transient
-fallback, which signoff notes.
+model_op1db_x, flow_setup, flow_hold and flow_route have no bench yet. The CPU times were
+taken with ten runs sharing eight cores, so they read about 15 % high. quiescent runs
+17 times in the sign-off (tt and 16 mismatch samples), ac_x 21 times.
 
-Other figures at tt, from `signoff sim` runs of the same design (omn is the project's own bench and has no row):
+Device peaks up to each state's compression point, the project's goals of 1.5 V across
+any pair of sg13_lv terminals and 3.6 V for sg13_hv (comp_s and comp_x):
 
-| Figure | S state | X state | Bench |
-|---|---|---|---|
-| Output network efficiency | 62.3 % | 61.4 % | omn |
-| Differential load at the drain terminals | 19.8 + j45.1 ohm | 27.7 + j49.1 ohm | omn |
-| Worst trap impedance at 8.5 GHz, 10 % on C and L | 1.43 ohm | | omn |
-| Worst common-mode loop, ct_pa to src_main, 2.5 to 18 GHz | 2.37 ohm | | omn |
-| Saturated output power | 7.2 dBm | 2.1 dBm | comp_s, comp_x |
-| Quiescent current, vdd and vdd_pa | 10.5 mA, 33.0 mA | 21.4 mA, 33.1 mA | comp (first level) |
-| Power-down current, tt (first cut) and ff_hot | 2.8 uA, 3.8 uA | | pd |
+| Peak | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| sg13_lv, S state | 1.30 | 1.30 | 1.39 | 1.29 | 1.34 |
+| sg13_lv, X state | 1.45 | 1.40 | 1.48 | 1.36 | **1.54** |
+| sg13_hv, S state | 2.39 | 2.22 | 2.38 | 2.57 | 2.61 |
+| sg13_hv, X state | 2.35 | 2.15 | 2.16 | 2.53 | 2.56 |
 
-The chain bench prints the supply current 25 to 45 ns after the chain goes to sleep
-(42 uA at tt). It still holds the recharge of the switch channels after a band change, so
-the power-down figure is the pd bench's.
+Every sg13_lv peak is a driver drain to bulk, and in X it passes 1.5 V at ff_cold, which
+stands in signoff/pending. The sg13_hv peak is the drain to bulk of the sink under the
+vdd_io feed's mirror diode (that drain sits about 1 V under vdd_io), except in S at the
+slow corners, where it is the main stage's common gate, gate to bulk.
 
-The X OP1dB and S PAE rows are far from their limits. The sg13_hv common gate passes only
-part of its current at 8.5 GHz, and the driver clips into the interstage first; its drains
-pass the 1.5 V allowed across sg13_lv terminals at the top compression level in X. The
-attempts so far are recorded in doc/attempts. At the fast corners the main stage's
-common-mode two-port loses unconditional stability near 7.2 GHz, and the X state's S-band
-response rises above its 8.5 GHz gain.
+Other figures from the same runs:
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Bench |
+|---|---|---|---|---|---|---|
+| vc_main, peak over the wake (V) | 1.82 | 1.93 | 1.98 | 1.70 | 1.72 | wake_s |
+| vc_main at the end of fc, S (V) | 1.81 | 1.88 | 1.91 | 1.70 | 1.72 | wake_s |
+| Main current at rest, both sides, S / X (mA) | 9.1 / 39.2 | 7.2 / 34.3 | 5.4 / 24.2 | 12.9 / 55.0 | 10.0 / 41.0 | comp_s, comp_x |
+| Output network efficiency, S / X (%) | 64.2 / 40.3 | 63.0 / 34.6 | 64.3 / 36.5 | 63.7 / 43.9 | 64.5 / 45.4 | omn |
+| Drain load, S (ohm) | 119 + j6 | 107 - j3 | 105 - j1 | 135 + j20 | 130 + j22 | omn |
+| S2's switched capacitance (fF) | 427 | 479 | 481 | 374 | 375 | omn |
+| Worst trap impedance at 8.5 GHz, 10 % on C and wire (ohm) | 2.88 | 3.67 | 3.67 | 4.51 | 4.51 | omn |
+| Worst common-mode loop, 2.5 to 18 GHz (ohm) | 2.55 | 2.42 | 2.53 | 2.64 | 2.74 | omn |
+
+At tt the quiescent power is 28.2 mW in S and 88.2 mW in X, of which vdd_io carries
+0.42 mA (1.4 mW). In power-down at ff_hot vdd_io draws 0.75 uA of the 5.1 uA. The
+trap exceeds its 3 ohm budget at the corners with 10 % on both its capacitor and its
+wire, which the budget allows for but no row holds.
+
+The X-band compression row is out of reach on this kit (the design review, R12), and
+S-band PAE misses 15 % everywhere but ss_cold. The main stage compresses at its cascode
+knee near 7.6 dBm, while the driver and bias draw about 15 mW that the main stage's
+output cannot carry to 15 %. The attempts are recorded in doc/attempts. The chain's
+transient X gain runs about 1.3 dB below its AC gain at ss_hot, which takes the function
+row under 12 dB there.
 
 ## Pins
 
@@ -135,7 +149,7 @@ Set up, build and test:
     python3 -m pip install numpy scipy scikit-rf pytest matplotlib
     make all && make test
 
-Run the whole sign-off (about an hour on eight cores), or one bench at one corner:
+Run the whole sign-off (about half an hour on eight cores), or one bench at one corner:
 
     signoff run signoff/gurneyband.toml
     signoff sim signoff/gurneyband.toml ac_x --corner tt
