@@ -177,6 +177,8 @@ misread, and *hidden* where a fault would escape the benches.
      - comp_s and comp_x run one transient after a single wake and print the
        peak across every sg13_lv and sg13_hv terminal pair over each measured
        window. The peaks up to compression are goals (1.5 V and 3.6 V).
+       signoff's goals check cannot read bench figures, so they stand in the
+       open items and CI prints each run's peaks.
      - comp_s, comp_x at every corner (goals on the peaks)
    * - R15
      - C2 of 97 fF in series with a 2 x 1000 um stack moves the shunt

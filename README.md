@@ -38,7 +38,8 @@ Every figure below comes from `signoff sim signoff/gurneyband.toml BENCH --corne
 --samples 0` on the schematic (transistors with junction areas computed by the models,
 estimated wire loads, lumped passives), one bench at one corner, on the design as
 committed. No layout is drawn yet, so no figure is extracted, and the mismatch rows run
-only in the whole sign-off. Each cell is the worst value of the row at that corner.
+only in the whole sign-off (their spread comes from the `.ci/run` of this design). Each
+cell is the worst value of the row at that corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Bench | CPU a run at tt |
 |---|---|---|---|---|---|---|---|---|
@@ -61,14 +62,19 @@ only in the whole sign-off. Each cell is the worst value of the row at that corn
 | delta_x | at most 1 | 0.814 | 0.812 | 0.806 | 0.824 | 0.824 | stab_x | |
 | function_tt, function | at least 12 dB | 17.1 | **11.9** | 12.3 | 15.1 | 18.5 | chain | 14 min |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | | logic | under 0.1 min |
+| gain_x_mismatch (16 samples at tt) | at least 12 dB | 17.5 to 18.1 | | | | | ac_x | |
+| pdc_q_mismatch (16 samples at tt) | at most 130 mW | up to 92.1 | | | | | quiescent | |
 
 Figures in bold miss their row and stand in signoff/pending with their reasons. The rows
 model_op1db_x, flow_setup, flow_hold and flow_route have no bench yet. The CPU times were
 taken with ten runs sharing eight cores, so they read about 15 % high. quiescent runs
 17 times in the sign-off (tt and 16 mismatch samples), ac_x 21 times.
 
-Device peaks up to each state's compression point, the project's goals of 1.5 V across
-any pair of sg13_lv terminals and 3.6 V for sg13_hv (comp_s and comp_x):
+Device peaks up to each state's compression point, against the project's goals of 1.5 V
+across any pair of sg13_lv terminals and 3.6 V for sg13_hv (comp_s and comp_x). signoff's
+goals check reads only the figures of specification rows and never measures these, so the
+four goals stand in signoff/pending with that reason, and `.ci/run` prints every comp run's
+comp_stress.csv after the sign-off:
 
 | Peak | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
