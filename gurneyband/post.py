@@ -30,6 +30,10 @@ def transient(path, names):
     return wrdata.scale(vectors, "time", path)
 
 
+def rail_power(vectors):
+    return vectors["vdd"] * vectors["idd"] + vectors["vddpa"] * vectors["iddpa"] + vectors["vddio"] * vectors["iddio"]
+
+
 def window(text):
     try:
         start, stop = (float(part) for part in text.split(":"))
@@ -110,7 +114,7 @@ def comp(arguments, out):
     if abs(time[-1] - last) > 1e-3 * arguments.window:
         raise MeasurementError(f"the record ends at {time[-1]:g} s, the last window at {last:g} s")
 
-    power = vectors["vdd"] * vectors["idd"] + vectors["vddpa"] * vectors["iddpa"] + vectors["vddio"] * vectors["iddio"]
+    power = rail_power(vectors)
     levels = []
     for number in range(arguments.count):
         end = arguments.first + number * arguments.spacing
@@ -220,7 +224,7 @@ def chain(arguments, out):
         start, stop = arguments.sleep
         current = sum(spectrum.mean(time, vectors[name], start, stop) for name in ["idd", "iddpa", "iddio"])
         out("sleep_ua", current * 1e6)
-        power = vectors["vdd"] * vectors["idd"] + vectors["vddpa"] * vectors["iddpa"] + vectors["vddio"] * vectors["iddio"]
+        power = rail_power(vectors)
         out("sleep_uw", spectrum.mean(time, power, start, stop) * 1e6)
 
 

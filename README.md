@@ -27,8 +27,8 @@ rail. Under a 1.5 V gate the sg13_hv common gate needs about 1.1 V of Vgs, which
 leave the sg13_lv common source below it about 0.37 V and compress the stage at its
 cascode node. A diode-connected sg13_hv replica of the common gate, run near its
 threshold on a fixed stack and fed from vdd_io, puts vc_main about 1.8 V and makes it
-follow the sg13_hv threshold over corners, so an off common source's drain stays near
-1.15 V. vc_main must be a DC level, because ngspice's AC analyses (and the chip's own
+follow the sg13_hv threshold over corners, so an off common source's drain stays at
+1.18 to 1.37 V (DC runs of gb_main alone at each corner's vc_main, schematic). vc_main must be a DC level, because ngspice's AC analyses (and the chip's own
 operating point) have no clocked pump or rectified lift to rely on. Asleep, vc_main is
 held at vdd_pa by a switch that is on by default, and nothing on vdd_io conducts.
 
