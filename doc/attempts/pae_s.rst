@@ -4,7 +4,7 @@ pae_s: S-band PAE at 1-dB compression
 The row asks for at least 15 % at every corner, on the DC power of all three rails.
 The best figure so far is 13.5 % at tt, from a scratch copy of comp_s in the fourth
 attempt below whose S gain missed its row at ss_hot. The design as it stands gives
-12.2 % at tt (comp_s, signoff sim at tt, schematic).
+12.1 % at tt (comp_s, signoff sim at tt, schematic).
 
 Analysis
 --------
@@ -68,7 +68,7 @@ Attempts
       * - 11 main units (4.5 mA a side), kept, signoff sim
         - 13.3 dB
         - 7.6 dBm
-        - 12.2 %
+        - 12.2 % (12.1 % with the faster bias fast charge)
 
    At the compression level the common-source drain falls to 0.21 V with 0.28 V
    left across the common gate at the current peak, so the stack sets the knee
