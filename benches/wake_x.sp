@@ -41,9 +41,10 @@ rl rfout 0 50
 * restored, as on the benches without them.
 set xtrtol=7
 let step = 1/8.5e9/20
-* The record ends 20 ns after the wake limit, so a wake at the limit still leaves the post
-* step its whole final window.
-tran $&step 140n 0 $&step
+* The record ends 30 ns after the wake limit, so a wake at the limit still leaves the post
+* step its whole final window, and that window opens after rdy rises near 121 ns. rdy's
+* edge is a breakpoint, which leaves a glitch of 0.1 dB in the envelope.
+tran $&step 150n 0 $&step
 let vout = v(rfout)
 let ven = v(en)
 let vcmain = v(xpa.vc_main)

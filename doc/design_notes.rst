@@ -265,6 +265,32 @@ RF chain
   drains by about 85 mV in X and 40 mV in S. comp_x at tt now gives 1.450 V up to
   compression (signoff sim), OP1dB -1.88 dBm (-1.60 before) and 16.9 dB of
   small-signal gain, and ac_x at ss_hot fell from 13.44 to 13.24 dB (signoff sim).
+- The slow corners held the gain only 0.3 to 1.3 dB above the 12 dB rows (ac_s 13.3 and
+  12.3 dB, ac_x 13.2 and 15.5 dB at ss_hot and ss_cold, signoff sim). Scratch copies of
+  ac_s and ac_x with a DC operating point and per-stage gains showed three causes:
+
+  - The hv pmos mirrors on vdd_pa had about 0.2 V across them at ss (the main replica's
+    top at 1.19 V under 1.42 V), so they left saturation and the main current in X fell
+    to 35 mA against 41 mA at tt.
+  - The constant-gm reference with 1 um devices gave 0.6 of its tt current at ss_cold
+    (the wcs rppd and the higher mobility at -40 C), while the 0.13 um RF devices gain
+    much less gm per current from the cold.
+  - In X at the hot corners the 120 um driver ran near velocity saturation, and its
+    gain fell about 2 dB from tt whatever its current. More driver current at ss_hot
+    only took its input device further toward triode (0.30 V at its drain).
+
+  The mirrors were widened three times, the reference devices shortened to 0.33 um,
+  and the driver widened to 180 um with its sinks cut so that its X current stays at
+  about 12 mA a side (8 units in S, 2 more in X, 6.2 mA a side in S at tt). The balun
+  secondary went from 6.0 to 4.6 nH for the larger gate capacitance. The gains are
+  now 14.9 dB (S, ss_cold) and 14.5 dB (X, ss_hot) at worst (ac_s and ac_x, signoff
+  sim at every corner).
+- The wider driver took K of the chain two-port in X to 0.87 at 6.66 GHz at ff_cold
+  (stab_x, signoff sim). A scratch AC run with a current injected at rfout showed the
+  whole chip's ground moving together, 10.8 V/A at 6.7 GHz, on its four vss wires.
+  A damper at the driver's source node and separate ground wires for the balun made
+  no difference. Eight vss wires give K 1.36 at ff_cold, the least over the corners
+  (stab_x, signoff sim).
 
 Controller and benches
 ----------------------

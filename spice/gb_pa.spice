@@ -8,6 +8,8 @@
 + drv_gp drv_gn drv_dp drv_dn main_gp main_gn main_dp main_dn
 
 * PACKAGE: SUPPLIES AND GROUND
+* Eight vss wires, because with four the chip's ground resonated on them near 6.7 GHz and
+* took the X-state K under 1 at ff_cold once the driver was widened.
 * vdd_pa reaches the output centre tap on a wire of its own, and the bias and switch
 * drivers on another, so the even-harmonic current of ct_pa stays off their rail.
 xw_vdd vdd vdd_chip gb_bondwire l=0.5n
@@ -18,6 +20,10 @@ xw_vss1 vss gnd gb_bondwire l=1n
 xw_vss2 vss gnd gb_bondwire l=1n
 xw_vss3 vss gnd gb_bondwire l=1n
 xw_vss4 vss gnd gb_bondwire l=1n
+xw_vss5 vss gnd gb_bondwire l=1n
+xw_vss6 vss gnd gb_bondwire l=1n
+xw_vss7 vss gnd gb_bondwire l=1n
+xw_vss8 vss gnd gb_bondwire l=1n
 
 * ON-CHIP DECOUPLING
 xdec_vdd vdd_chip vss cap_cmim w=100e-6 l=100e-6 m=1
@@ -48,8 +54,8 @@ xpad_in pad_in bondpad size=80u shape=0 padtype=0
 xcpad_in pad_in vss cparasitic C=87f
 * The balun, the interstage and the output network were tuned together on the whole chain,
 * so the 3.0 GHz and 8.5 GHz responses each stay within 3 dB of the peak in their own state.
-* The 6 nH secondary moves the input match toward 3 GHz at some cost in X gain.
-xbalun pad_in vss drv_gp drv_gn vb_drv gb_balun lp=2.1n ls=6.0n k=0.7
+* The 4.6 nH secondary splits the input match of the 180 um driver between the two bands.
+xbalun pad_in vss drv_gp drv_gn vb_drv gb_balun lp=2.1n ls=4.6n k=0.7
 
 * DRIVER AND INTERSTAGE
 xdrv drv_gp drv_gn drv_dp drv_dn vc_drv src_drv vss gb_driver

@@ -84,13 +84,13 @@ C {lab_pin.sym} 880 180 0 0 {name=l46 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 920 210 0 1 {name=l47 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 920 180 0 1 {name=l48 sig_type=std_logic lab=vdd}
 T {1:1 with MP1} 960 160 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 360 0 0 {name=MN1 l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 360 0 0 {name=MN1 l=0.33u w=2.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 330 0 1 {name=l49 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 880 360 0 0 {name=l50 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 920 390 0 1 {name=l51 sig_type=std_logic lab=rref_bot}
 C {lab_pin.sym} 920 360 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {1x side, moderate inversion at 100 uA} 960 340 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 540 0 0 {name=MN2 l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1x side, short like the RF devices, so the current follows their gm over temperature} 960 340 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 540 0 0 {name=MN2 l=0.33u w=10.4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 510 0 1 {name=l53 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 880 540 0 0 {name=l54 sig_type=std_logic lab=nbias}
 C {lab_pin.sym} 920 570 0 1 {name=l55 sig_type=std_logic lab=rref_top}
@@ -196,18 +196,18 @@ C {lab_pin.sym} 1780 2100 0 0 {name=l124 sig_type=std_logic lab=bias_en_b}
 C {lab_pin.sym} 1820 2130 0 1 {name=l125 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1820 2100 0 1 {name=l126 sig_type=std_logic lab=vss}
 T {DRIVER CURRENT (VDD_PA)} 2660 -120 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 0 0 0 {name=MHPD l=0.4u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 0 0 0 {name=MHPD l=0.4u w=45u ng=9 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 -30 0 1 {name=l127 sig_type=std_logic lab=vdd_pa}
 C {lab_pin.sym} 2680 0 0 0 {name=l128 sig_type=std_logic lab=pgate_drv}
 C {lab_pin.sym} 2720 30 0 1 {name=l129 sig_type=std_logic lab=pgate_drv}
 C {lab_pin.sym} 2720 0 0 1 {name=l130 sig_type=std_logic lab=vdd_pa}
-T {125 uA in S, 187.5 uA in X} 2760 -20 0 0 0.3 0.3 {}
+T {wide, so MHSD stays saturated with 0.2 V across it at ss} 2760 -20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 180 0 0 {name=MHUD l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 150 0 1 {name=l131 sig_type=std_logic lab=vdd_pa}
 C {lab_pin.sym} 2680 180 0 0 {name=l132 sig_type=std_logic lab=en_pa}
 C {lab_pin.sym} 2720 210 0 1 {name=l133 sig_type=std_logic lab=pgate_drv}
 C {lab_pin.sym} 2720 180 0 1 {name=l134 sig_type=std_logic lab=vdd_pa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2700 360 0 0 {name=MHSD l=0.4u w=40u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2700 360 0 0 {name=MHSD l=0.4u w=120u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 330 0 1 {name=l135 sig_type=std_logic lab=vdd_pa}
 C {lab_pin.sym} 2680 360 0 0 {name=l136 sig_type=std_logic lab=pgate_drv}
 C {lab_pin.sym} 2720 390 0 1 {name=l137 sig_type=std_logic lab=rep_drv_top}
@@ -218,7 +218,7 @@ C {lab_pin.sym} 2720 510 0 1 {name=l139 sig_type=std_logic lab=vdd_pa}
 C {lab_pin.sym} 2680 540 0 0 {name=l140 sig_type=std_logic lab=pgate_drv_fast}
 C {lab_pin.sym} 2720 570 0 1 {name=l141 sig_type=std_logic lab=fast_drv_top}
 C {lab_pin.sym} 2720 540 0 1 {name=l142 sig_type=std_logic lab=vdd_pa}
-T {2x MHSD, fast copy} 2760 520 0 0 0.3 0.3 {}
+T {twice the current of MHSD, fast copy} 2760 520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2700 720 0 0 {name=MHPDF l=0.4u w=15u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2720 690 0 1 {name=l143 sig_type=std_logic lab=vdd_pa}
 C {lab_pin.sym} 2680 720 0 0 {name=l144 sig_type=std_logic lab=pgate_drv_fast}
@@ -235,13 +235,13 @@ C {lab_pin.sym} 2720 1050 0 1 {name=l151 sig_type=std_logic lab=pgate_drv_fast}
 C {lab_pin.sym} 2680 1080 0 0 {name=l152 sig_type=std_logic lab=fc_pa}
 C {lab_pin.sym} 2720 1110 0 1 {name=l153 sig_type=std_logic lab=sink_drv_fast}
 C {lab_pin.sym} 2720 1080 0 1 {name=l154 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1260 0 0 {name=MNKDF l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1260 0 0 {name=MNKDF l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 1230 0 1 {name=l155 sig_type=std_logic lab=sink_drv_fast}
 C {lab_pin.sym} 2680 1260 0 0 {name=l156 sig_type=std_logic lab=nsink_fast}
 C {lab_pin.sym} 2720 1290 0 1 {name=l157 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2720 1260 0 1 {name=l158 sig_type=std_logic lab=vss}
 T {as MNKD} 2760 1240 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1440 0 0 {name=MNKXF l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1440 0 0 {name=MNKXF l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 1410 0 1 {name=l159 sig_type=std_logic lab=sink_drv_fast_x}
 C {lab_pin.sym} 2680 1440 0 0 {name=l160 sig_type=std_logic lab=nsink_fast}
 C {lab_pin.sym} 2720 1470 0 1 {name=l161 sig_type=std_logic lab=vss}
@@ -258,18 +258,18 @@ C {lab_pin.sym} 2680 1800 0 0 {name=l168 sig_type=std_logic lab=en_pa}
 C {lab_pin.sym} 2720 1830 0 1 {name=l169 sig_type=std_logic lab=sink_drv}
 C {lab_pin.sym} 2720 1800 0 1 {name=l170 sig_type=std_logic lab=vss}
 T {keeps vdd_pa off the lv sinks} 2760 1780 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1980 0 0 {name=MNKD l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 1980 0 0 {name=MNKD l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 1950 0 1 {name=l171 sig_type=std_logic lab=sink_drv}
 C {lab_pin.sym} 2680 1980 0 0 {name=l172 sig_type=std_logic lab=nsink}
 C {lab_pin.sym} 2720 2010 0 1 {name=l173 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2720 1980 0 1 {name=l174 sig_type=std_logic lab=vss}
-T {10 units for S, 5.6 mA a side, because 4 mA left the S gain short} 2760 1960 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 2160 0 0 {name=MNKX l=1u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {8 units for S} 2760 1960 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 2160 0 0 {name=MNKX l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 2130 0 1 {name=l175 sig_type=std_logic lab=sink_drv_x}
 C {lab_pin.sym} 2680 2160 0 0 {name=l176 sig_type=std_logic lab=nsink}
 C {lab_pin.sym} 2720 2190 0 1 {name=l177 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2720 2160 0 1 {name=l178 sig_type=std_logic lab=vss}
-T {5 more for X, ratio 15/10} 2760 2140 0 0 0.3 0.3 {}
+T {2 more for X} 2760 2140 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 2340 0 0 {name=MNKXS l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 2310 0 1 {name=l179 sig_type=std_logic lab=sink_drv}
 C {lab_pin.sym} 2680 2340 0 0 {name=l180 sig_type=std_logic lab=drv_hi}
@@ -281,13 +281,13 @@ C {lab_pin.sym} 3620 -30 0 1 {name=l183 sig_type=std_logic lab=rep_drv_top}
 C {lab_pin.sym} 3580 0 0 0 {name=l184 sig_type=std_logic lab=vc_drv}
 C {lab_pin.sym} 3620 30 0 1 {name=l185 sig_type=std_logic lab=rep_drv_mid}
 C {lab_pin.sym} 3620 0 0 1 {name=l186 sig_type=std_logic lab=vss}
-T {one 5 um finger, 1/24 of the driver cascode} 3660 -20 0 0 0.3 0.3 {}
+T {one 5 um finger, 1/36 of the driver cascode} 3660 -20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 180 0 0 {name=MNRD l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 150 0 1 {name=l187 sig_type=std_logic lab=rep_drv_mid}
 C {lab_pin.sym} 3580 180 0 0 {name=l188 sig_type=std_logic lab=vb_drv_int}
 C {lab_pin.sym} 3620 210 0 1 {name=l189 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3620 180 0 1 {name=l190 sig_type=std_logic lab=vss}
-T {one 5 um finger, 1/24 of the driver input device} 3660 160 0 0 0.3 0.3 {}
+T {one 5 um finger, 1/36 of the driver input device} 3660 160 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 3600 360 0 0 {name=RLSD w=1e-6 l=11e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 3600 330 0 1 {name=l191 sig_type=std_logic lab=rep_drv_top}
 C {lab_pin.sym} 3600 390 0 1 {name=l192 sig_type=std_logic lab=vb_drv_int}
@@ -376,18 +376,18 @@ C {lab_pin.sym} 4480 1620 0 0 {name=l244 sig_type=std_logic lab=bias_en_b}
 C {lab_pin.sym} 4520 1650 0 1 {name=l245 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 4520 1620 0 1 {name=l246 sig_type=std_logic lab=vss}
 T {MAIN CURRENT (VDD_PA)} 5360 -120 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5400 0 0 0 {name=MHPM l=0.4u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5400 0 0 0 {name=MHPM l=0.4u w=240u ng=48 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5420 -30 0 1 {name=l3001 sig_type=std_logic lab=vdd_pa}
 C {lab_pin.sym} 5380 0 0 0 {name=l3002 sig_type=std_logic lab=pgate_main}
 C {lab_pin.sym} 5420 30 0 1 {name=l3003 sig_type=std_logic lab=pgate_main}
 C {lab_pin.sym} 5420 0 0 1 {name=l3004 sig_type=std_logic lab=vdd_pa}
-T {125 uA in S, 375 uA in X} 5460 -20 0 0 0.3 0.3 {}
+T {wide, so MHSM stays saturated with 0.2 V across it at ss} 5460 -20 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5400 180 0 0 {name=MHUM l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5420 150 0 1 {name=l3005 sig_type=std_logic lab=vdd_pa}
 C {lab_pin.sym} 5380 180 0 0 {name=l3006 sig_type=std_logic lab=en_pa}
 C {lab_pin.sym} 5420 210 0 1 {name=l3007 sig_type=std_logic lab=pgate_main}
 C {lab_pin.sym} 5420 180 0 1 {name=l3008 sig_type=std_logic lab=vdd_pa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 5400 360 0 0 {name=MHSM l=0.4u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5400 360 0 0 {name=MHSM l=0.4u w=240u ng=48 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5420 330 0 1 {name=l3009 sig_type=std_logic lab=vdd_pa}
 C {lab_pin.sym} 5380 360 0 0 {name=l3010 sig_type=std_logic lab=pgate_main}
 C {lab_pin.sym} 5420 390 0 1 {name=l3011 sig_type=std_logic lab=rep_main_top}
@@ -398,7 +398,7 @@ C {lab_pin.sym} 5420 510 0 1 {name=l3013 sig_type=std_logic lab=vdd_pa}
 C {lab_pin.sym} 5380 540 0 0 {name=l3014 sig_type=std_logic lab=pgate_main_fast}
 C {lab_pin.sym} 5420 570 0 1 {name=l3015 sig_type=std_logic lab=fast_main_top}
 C {lab_pin.sym} 5420 540 0 1 {name=l3016 sig_type=std_logic lab=vdd_pa}
-T {8x MHSM, fast copy} 5460 520 0 0 0.3 0.3 {}
+T {eight times the current of MHSM, fast copy} 5460 520 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 5400 720 0 0 {name=MHPMF l=0.4u w=80u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5420 690 0 1 {name=l3017 sig_type=std_logic lab=vdd_pa}
 C {lab_pin.sym} 5380 720 0 0 {name=l3018 sig_type=std_logic lab=pgate_main_fast}
@@ -443,13 +443,13 @@ C {lab_pin.sym} 5420 1950 0 1 {name=l3045 sig_type=std_logic lab=sink_main}
 C {lab_pin.sym} 5380 1980 0 0 {name=l3046 sig_type=std_logic lab=nsink}
 C {lab_pin.sym} 5420 2010 0 1 {name=l3047 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5420 1980 0 1 {name=l3048 sig_type=std_logic lab=vss}
-T {11 units for S, 4.5 mA a side. Each unit adds about 1.2 dB of S gain and costs about half a point of S PAE.} 5460 1960 0 0 0.3 0.3 {}
+T {11 units for S, 4.8 mA a side at tt. Each unit adds about 1.2 dB of S gain and costs about half a point of S PAE.} 5460 1960 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5400 2160 0 0 {name=MNKMX l=1u w=38u ng=19 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5420 2130 0 1 {name=l3049 sig_type=std_logic lab=sink_main_x}
 C {lab_pin.sym} 5380 2160 0 0 {name=l3050 sig_type=std_logic lab=nsink}
 C {lab_pin.sym} 5420 2190 0 1 {name=l3051 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 5420 2160 0 1 {name=l3052 sig_type=std_logic lab=vss}
-T {19 more for X, 20 mA a side} 5460 2140 0 0 0.3 0.3 {}
+T {19 more for X, 21 mA a side at tt} 5460 2140 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5400 2340 0 0 {name=MNKMXS l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5420 2310 0 1 {name=l3053 sig_type=std_logic lab=sink_main}
 C {lab_pin.sym} 5380 2340 0 0 {name=l3054 sig_type=std_logic lab=drv_hi}

@@ -11,24 +11,24 @@ C {iopin.sym} -200 -340 0 0 {name=p4 lab=outn}
 C {ipin.sym} -200 -320 0 0 {name=p5 lab=vc_drv}
 C {iopin.sym} -200 -300 0 0 {name=p6 lab=src_drv}
 C {iopin.sym} -200 -280 0 0 {name=p7 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=0.13u w=180u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l8 lab=xp}
 C {lab_pin.sym} 220 30 0 1 {name=l9 lab=src_drv}
 C {lab_pin.sym} 180 0 0 0 {name=l10 lab=inp}
 C {lab_pin.sym} 220 0 0 1 {name=l11 lab=vss}
-T {4 or 12 mA, 5 um fingers as in the bias replica, because the narrow-width effect skews the mirror ratio otherwise} 160 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {6 mA in S, 12 mA in X at tt, 5 um fingers as in the bias replica, because the narrow-width effect skews the mirror ratio otherwise} 160 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.13u w=180u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l12 lab=xn}
 C {lab_pin.sym} 420 30 0 1 {name=l13 lab=src_drv}
 C {lab_pin.sym} 380 0 0 0 {name=l14 lab=inn}
 C {lab_pin.sym} 420 0 0 1 {name=l15 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M3 l=0.13u w=180u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l16 lab=outp}
 C {lab_pin.sym} 620 30 0 1 {name=l17 lab=xp}
 C {lab_pin.sym} 580 0 0 0 {name=l18 lab=vc_drv}
 C {lab_pin.sym} 620 0 0 1 {name=l19 lab=vss}
 T {cascode keeps every pair under 1.5 V} 560 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M4 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M4 l=0.13u w=180u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l20 lab=outn}
 C {lab_pin.sym} 820 30 0 1 {name=l21 lab=xn}
 C {lab_pin.sym} 780 0 0 0 {name=l22 lab=vc_drv}
