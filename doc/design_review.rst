@@ -6,9 +6,9 @@ worked each case by hand from the kit's process figures, model files and Liberty
 data. A second reading of the plan later added three cases (W1 to W3). The first
 chain was then read as at a design review, with studies of the main stage alone
 (R12 to R19), and two reviews of the revised plan followed (P1 to P6 for a pumped
-common-gate bias, V1 to V4 for the bias from vdd_io). The table
-keeps every fault that held, its severity, the fix and the bench, row or test that
-covers it. Severity is *blocking* where a row of the specification fails without
+common-gate bias, V1 to V4 for the bias from vdd_io). C1 came from the chain at
+the corners. The table keeps every fault that held, its severity, the fix and the
+bench, row or test that covers it. Severity is *blocking* where a row of the specification fails without
 the fix, *margin* where a row keeps passing but loses margin or a figure is
 misread, and *hidden* where a fault would escape the benches.
 
@@ -54,8 +54,13 @@ misread, and *hidden* where a fault would escape the benches.
      - blocking
      - Constant-gm reference (rppd and a 1:4 pair) with a start-up circuit and
        its own row. Transformer losses budgeted at 1.3 dB each, 19 dB typical
-       X gain with 4 dB held for ss_hot.
-     - ac_x at ss_hot (gain_x), startup (startup)
+       X gain with 4 dB held for ss_hot. The chain later showed 0.6 of the tt
+       current at ss_cold and the bias mirrors out of saturation at ss, and
+       held only 0.3 dB over the row there. The reference devices were
+       shortened to 0.33 um, the mirrors widened and the driver widened at
+       the same current, which leaves at least 2.4 dB over the row at every
+       corner.
+     - ac_s and ac_x at every corner (gain_s, gain_x), startup (startup)
    * - R5
      - Below 8.5 GHz a trap is a capacitor. With the centre-tap or source wire
        it resonates at 4 to 5 GHz, so ct_pa and src_main see 13 to 25 ohm at
@@ -296,6 +301,13 @@ misread, and *hidden* where a fault would escape the benches.
      - Faults are aimed at short benches and the sum holds them (about 225 CPU
        minutes).
      - CI run time
+   * - C1
+     - With the driver widened for gain at ss, the chip's ground resonates
+       on four vss wires near 6.7 GHz and K of the chain two-port in X falls
+       to 0.87 at ff_cold.
+     - blocking
+     - Eight vss wires, which move the resonance up and damp it (K 1.36).
+     - stab_x at every corner (k_x)
 
 The reviewers found sound: quiescent power (58 mW in S, 77 mW in X), the PAE
 arithmetic, the wake-up sum, S1's on-resistance and its off-state bias under full

@@ -122,7 +122,7 @@ row under 12 dB there.
 | vdd | supply | 1.2 V: driver, bias, controller, level-shifter inputs |
 | vdd_pa | supply | 1.5 V: main stage, switch drivers |
 | vdd_io | supply | 3.3 V, the chip's I/O rail: gate bias of the main stage's common gate only (about 0.4 mA awake, none asleep) |
-| vss | ground | package ground through four bond wires |
+| vss | ground | package ground through eight bond wires |
 | clk | input | 100 MHz reference clock |
 | rst_n | input | asynchronous reset, active low, released synchronously |
 | en | input | 1 wakes the chain, synchronous to clk |
