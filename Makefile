@@ -14,7 +14,7 @@ CELLS := $(KIT)/libs.ref/sg13g2_stdcell
 CELL_MODELS := $(CELLS)/verilog/sg13g2_udp.v $(CELLS)/verilog/sg13g2_stdcell.v
 RTL := rtl/gb_ctrl.sv
 
-.PHONY: all netlists rtl logic test clean
+.PHONY: all netlists rtl logic test crossings clean
 
 all: netlists rtl
 
@@ -58,3 +58,9 @@ test:
 
 clean:
 	rm -rf $(BUILD)
+
+# CROSSING CORNERS
+# About 50 minutes on two cores, so it stays out of all, test and CI.
+crossings: all
+	$(PYTHON) scripts/crossings.py
+
