@@ -69,7 +69,10 @@ def simulate(run):
     found = figures.findall(text)
     run.figures = "; ".join(found)
     run.rows = re.findall(r"^row .+$", text, re.MULTILINE)
-    if process.returncode != 0:
+    missed = sum(" missed " in row for row in run.rows)
+    if process.returncode != 0 and missed:
+        run.status = f"FAILED (signoff sim exit {process.returncode}, {missed} row missed)"
+    elif process.returncode != 0:
         run.status = f"FAILED (signoff sim exit {process.returncode})"
     elif not found:
         run.status = "FAILED (no figure line)"
