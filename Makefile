@@ -60,7 +60,8 @@ clean:
 	rm -rf $(BUILD)
 
 # CROSSING CORNERS
-# About 50 minutes on two cores, so it stays out of all, test and CI.
+# About 55 CPU minutes, half an hour with two simulations at once, so it stays out of all,
+# test and CI.
 crossings: all
 	$(PYTHON) scripts/crossings.py
 

@@ -56,6 +56,8 @@ meas tran en_pa_off avg v(xpa.en_pa) from=50n to=150n
 meas tran vb_main_off avg v(xpa.vb_main) from=50n to=150n
 meas tran cs_drain_off max v(xpa.xcore.xmain.xp) from=50n to=150n
 meas tran vc_main_peak max v(xpa.vc_main) from=0 to=600n
+meas tran vc_main_peak_at max_at v(xpa.vc_main) from=0 to=600n
+meas tran cs_drain_peak max v(xpa.xcore.xmain.xp) from=0 to=600n
 let idd_off_ua = -1e6*idd_off
 let ipa_off_ua = -1e6*ipa_off
 let iio_off_ua = -1e6*iio_off
@@ -67,7 +69,10 @@ echo "hold_g_off_v = $&hold_g_off"
 echo "en_pa_off_v = $&en_pa_off"
 echo "vb_main_off_v = $&vb_main_off"
 echo "cs_drain_off_v = $&cs_drain_off"
+let vc_main_peak_ns = 1e9*vc_main_peak_at
 echo "vc_main_peak_v = $&vc_main_peak"
+echo "vc_main_peak_ns = $&vc_main_peak_ns"
+echo "cs_drain_peak_v = $&cs_drain_peak"
 
 * AWAKE AFTER THE WAKE
 meas tran vc_main_on avg v(xpa.vc_main) from=570n to=600n

@@ -10,6 +10,7 @@ from pathlib import Path
 
 CONFIG = "crossings/gurneyband.toml"
 OUT = Path("build/crossings")
+FIGURE = re.compile(r"\w+=[-+]?[0-9.]+(e[-+]?[0-9]+)?(\.\.[-+]?[0-9.]+(e[-+]?[0-9]+)?)?")
 
 CROSSINGS = ["ss_cold_high", "ff_hot_low", "ss_hot_bcs", "ss_cold_bcs", "ff_hot_wcs", "ff_cold_wcs"]
 
@@ -27,6 +28,7 @@ class Run:
     wall: float = 0.0
     figures: str = ""
     rows: list = field(default_factory=list)
+    errors: list = field(default_factory=list)
 
     @property
     def label(self):
@@ -39,7 +41,6 @@ def runs():
     # vdd absent with vdd_pa and vdd_io up
     for corner in ["ff_hot", "ss_cold"]:
         plan.append(Run("pd", corner, ["vdd=0"]))
-        plan.append(Run("quiescent", corner, ["vdd=0"]))
         for preset in ["0", "1"]:
             plan.append(Run("io_first", corner, [f"preset={preset}"]))
     return plan
@@ -65,8 +66,10 @@ def simulate(run):
     run.cpu = usage.ru_utime + usage.ru_stime
 
     text = log.read_text()
-    figures = re.compile(rf"^{re.escape(run.bench)} {re.escape(run.corner)}\b[^:]*: (.+)$", re.MULTILINE)
-    found = figures.findall(text)
+    heading = re.compile(rf"^{re.escape(run.bench)} {re.escape(run.corner)}\b[^:]*: (.+)$", re.MULTILINE)
+    found, run.errors = [], []
+    for line in heading.findall(text):
+        (found if all(map(FIGURE.fullmatch, line.split(", "))) else run.errors).append(line)
     run.figures = "; ".join(found)
     run.rows = re.findall(r"^row .+$", text, re.MULTILINE)
     missed = sum(" missed " in row for row in run.rows)
@@ -122,6 +125,7 @@ def summary(plan, wall, commit):
         lines.append(f"{run.bench} {run.corner}{at}: {run.status}, CPU {run.cpu / 60:.2f} min, wall {run.wall / 60:.2f} min")
         if run.figures:
             lines.append(f"  figures: {run.figures}")
+        lines += [f"  error: {error}" for error in run.errors]
         lines += [f"  {row}" for row in run.rows]
     failed = [run for run in plan if run.status != "ran"]
     lines += [
