@@ -9,12 +9,13 @@ vpa vdd_pa 0 {vdd_pa}
 vio vdd_io 0 {vdd_io}
 
 * LEVEL-SHIFTER STATE WHILE vdd IS ABSENT
-* With vdd at 0 both inputs of each latch in gb_swdrv sit at 0, so its state is whatever
-* mismatch picks. The parameter preset sets every latch as if its input were high (1) or
-* low (0) at the operating point, and the bench is run with both.
-.ic v(xpa.xsw.bias_en_shift)={preset*vdd_pa} v(xpa.xsw.bias_en_shift_b)={(1-preset)*vdd_pa}
-.ic v(xpa.xsw.fc_shift)={preset*vdd_pa} v(xpa.xsw.fc_shift_b)={(1-preset)*vdd_pa}
-.ic v(xpa.xsw.xband_shift)={preset*vdd_pa} v(xpa.xsw.xband_shift_b)={(1-preset)*vdd_pa}
+* With vdd at 0 both pull-downs of each latch in gb_swdrv are off, so the latch keeps
+* whichever state it reached, including both nodes high. The parameters shift and shift_b
+* (0 or 1) set the two nodes of every latch at the operating point, and the bench is run
+* with each state.
+.ic v(xpa.xsw.bias_en_shift)={shift*vdd_pa} v(xpa.xsw.bias_en_shift_b)={shift_b*vdd_pa}
+.ic v(xpa.xsw.fc_shift)={shift*vdd_pa} v(xpa.xsw.fc_shift_b)={shift_b*vdd_pa}
+.ic v(xpa.xsw.xband_shift)={shift*vdd_pa} v(xpa.xsw.xband_shift_b)={shift_b*vdd_pa}
 
 * PINS
 * The pins come from the vdd domain, so they stay at 0 while vdd is absent. Reset is released
@@ -53,6 +54,7 @@ meas tran iio_off avg i(vio) from=50n to=150n
 meas tran vc_main_off avg v(xpa.vc_main) from=50n to=150n
 meas tran hold_g_off avg v(xpa.xbias.hold_g) from=50n to=150n
 meas tran en_pa_off avg v(xpa.en_pa) from=50n to=150n
+meas tran en_pa_b_off avg v(xpa.en_pa_b) from=50n to=150n
 meas tran vb_main_off avg v(xpa.vb_main) from=50n to=150n
 meas tran cs_drain_off max v(xpa.xcore.xmain.xp) from=50n to=150n
 meas tran vc_main_peak max v(xpa.vc_main) from=0 to=600n
@@ -67,6 +69,7 @@ echo "iio_off_ua = $&iio_off_ua"
 echo "vc_main_off_v = $&vc_main_off"
 echo "hold_g_off_v = $&hold_g_off"
 echo "en_pa_off_v = $&en_pa_off"
+echo "en_pa_b_off_v = $&en_pa_b_off"
 echo "vb_main_off_v = $&vb_main_off"
 echo "cs_drain_off_v = $&cs_drain_off"
 let vc_main_peak_ns = 1e9*vc_main_peak_at

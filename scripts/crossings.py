@@ -41,8 +41,8 @@ def runs():
     # vdd absent with vdd_pa and vdd_io up
     for corner in ["ff_hot", "ss_cold"]:
         plan.append(Run("pd", corner, ["vdd=0"]))
-        for preset in ["0", "1"]:
-            plan.append(Run("io_first", corner, [f"preset={preset}"]))
+        for shift, shift_b in [(1, 0), (0, 1), (1, 1)]:
+            plan.append(Run("io_first", corner, [f"shift={shift}", f"shift_b={shift_b}"]))
     return plan
 
 
