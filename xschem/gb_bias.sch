@@ -616,16 +616,16 @@ C {lab_pin.sym} 8080 1440 0 0 {name=l3158 sig_type=std_logic lab=hold_g}
 C {lab_pin.sym} 8120 1470 0 1 {name=l3159 sig_type=std_logic lab=vdd_pa}
 C {lab_pin.sym} 8120 1440 0 1 {name=l3160 sig_type=std_logic lab=vss}
 T {holds vc_main at vdd_pa asleep and with vdd absent} 8160 1420 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 8100 1620 0 0 {name=MHHR l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 8100 1620 0 0 {name=MHHR l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 8120 1590 0 1 {name=l3161 sig_type=std_logic lab=hold_g}
 C {lab_pin.sym} 8080 1620 0 0 {name=l3162 sig_type=std_logic lab=bias_en_buf}
 C {lab_pin.sym} 8120 1650 0 1 {name=l3163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 8120 1620 0 1 {name=l3164 sig_type=std_logic lab=vss}
 T {releases MHHS only when bias_en is driven from vdd} 8160 1600 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 8100 1800 0 0 {name=RHG w=0.5e-6 l=100e-6 model=rhigh spiceprefix=X b=0 m=1 body=vss}
+C {sg13g2_pr/rhigh.sym} 8100 1800 0 0 {name=RHG w=0.5e-6 l=25e-6 model=rhigh spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 8100 1770 0 1 {name=l3165 sig_type=std_logic lab=vdd_io}
 C {lab_pin.sym} 8100 1830 0 1 {name=l3166 sig_type=std_logic lab=hold_g}
-T {about 270 kohm, 13 uA while awake} 8140 1780 0 0 0.3 0.3 {}
+T {about 68 kohm, 50 uA while awake, so hold_g rises within a few ns at sleep} 8140 1780 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 8100 1980 0 0 {name=MHCM l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 8120 1950 0 1 {name=l3167 sig_type=std_logic lab=vb_main}
 C {lab_pin.sym} 8080 1980 0 0 {name=l3168 sig_type=std_logic lab=hold_g}
