@@ -10,7 +10,9 @@ vio vdd_io 0 {vdd_io}
 * PINS
 * Wake in S just after the clock edge at 10 ns, then a band change to X while enabled just
 * after the edge at 90 ns. Each state is read over one whole clock cycle.
-vclk clk_src 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+* The clock edges take 300 ps, because with 100 ps edges at this charge tolerance the time
+* step collapsed on clk at ss with best-case passives.
+vclk clk_src 0 pulse(0 {vdd} 0 300p 300p 4.7n 10n)
 vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
 ven en_src 0 pwl(0 0 10.2n 0 10.3n {vdd})
 vband band_src 0 pwl(0 0 90.2n 0 90.3n {vdd})
