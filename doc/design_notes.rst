@@ -291,6 +291,13 @@ RF chain
   A damper at the driver's source node and separate ground wires for the balun made
   no difference. Eight vss wires give K 1.36 at ff_cold, the least over the corners
   (stab_x, signoff sim).
+- At the crossings of fast MOS with worst-case passives, the X-state peak moved down to
+  8.03 GHz (ff_cold_wcs) and 7.92 GHz (ff_hot_wcs), 8.5 GHz fell more than 3 dB under
+  it, and bw_x read zero (make crossings). The peak sat at 8.31 GHz at tt, under the
+  band centre, with a steep upper skirt. The driver's drain capacitor went from 0.23 to
+  0.22 pF and the fixed secondary capacitor from 0.53 to 0.46 pF, which puts the peak at
+  8.47 GHz at tt and 8.20 GHz at ff_cold_wcs, with bw_x at least 1.57 GHz at every
+  locked corner (scratch copies of ac_x, then ac_x by signoff sim).
 
 Controller and benches
 ----------------------

@@ -37,10 +37,10 @@ C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C1 model=cap_cmim w=36.5e-6 l=36.5e-
 C {lab_pin.sym} 1000 -30 0 1 {name=l24 lab=vc_drv}
 C {lab_pin.sym} 1000 30 0 1 {name=l25 lab=vss}
 T {cascode gate decoupling, 2 pF} 960 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C6 model=cap_cmim w=12.5e-6 l=12.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C6 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 1 {name=l26 lab=outp}
 C {lab_pin.sym} 1200 30 0 1 {name=l27 lab=outn}
-T {0.23 pF, tuned with the interstage and output network for equal peaks near 3.0 and 8.5 GHz} 1160 100 0 0 0.2 0.2 {}
+T {0.22 pF, tuned with the interstage and output network for peaks near 3.0 and 8.5 GHz} 1160 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=C2 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 1400 -30 0 1 {name=l28 lab=outp}
 C {lab_pin.sym} 1400 30 0 1 {name=l29 lab=vss}

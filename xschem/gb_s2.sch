@@ -8,10 +8,10 @@ C {iopin.sym} -200 -400 0 0 {name=p1 lab=out}
 C {ipin.sym} -200 -380 0 0 {name=p2 lab=g}
 C {ipin.sym} -200 -360 0 0 {name=p3 lab=ch}
 C {iopin.sym} -200 -340 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C1 model=cap_cmim w=18.8e-6 l=18.8e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C1 model=cap_cmim w=17.5e-6 l=17.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 1 {name=l5 lab=out}
 C {lab_pin.sym} 200 30 0 1 {name=l6 lab=vss}
-T {fixed part of C2, 0.53 pF, tunes the secondary at 8.5 GHz with the pad and the off stack} 160 100 0 0 0.2 0.2 {}
+T {fixed part of C2, 0.46 pF, tunes the secondary at 8.5 GHz with the pad and the off stack} 160 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C2 model=cap_cmim w=20.5e-6 l=20.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 1 {name=l7 lab=out}
 C {lab_pin.sym} 400 30 0 1 {name=l8 lab=x}
