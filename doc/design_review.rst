@@ -293,7 +293,8 @@ misread, and *hidden* where a fault would escape the benches.
      - The switch that holds vc_main at vdd_pa is on by default and released
        only by an active enable from the vdd side, and the vdd_io feed is off
        unless enabled.
-     - crossings record (vdd absent), startup
+     - make crossings: io_first from each latch state and pd with vdd at 0
+       (the crossing corners note), startup
    * - V4
      - The CI sum left out the planted faults and gb_core's own configuration,
        27 minutes on eight cores before the extracted core.
