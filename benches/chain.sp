@@ -41,9 +41,11 @@ rl rfout 0 50
 * XSPICE devices make ngspice cut trtol to 1, which doubles the time points. The default is
 * restored, as on the benches without them.
 set xtrtol=7
-* Gear integration damps the X tone at coarser steps. Against 30 points a period, 25 read the
-* X gain 0.39 dB low and 20 read it 1.38 dB low at tt, and the S gain moved by 0.01 dB.
-let step = 1/8.5e9/30
+* Gear integration read the X gain 1.2 dB low at ss_hot with 30 points a period. With the
+* trapezoidal rule as on comp_x, 40 points show the circuit 8.518 GHz for the X tone, 0.09 dB
+* of gain at ss_hot, and 3.001 GHz for the S tone.
+option method=trap
+let step = 1/8.5e9/40
 tran $&step 425n 0 $&step
 let vs = v(src)
 let vout = v(rfout)

@@ -58,6 +58,9 @@ rl rfout 0 50
 * XSPICE devices make ngspice cut trtol to 1, which doubles the time points. The default is
 * restored, as on the benches without them.
 set xtrtol=7
+* Gear integration read the S gain about 0.6 dB low at ss_hot. With the trapezoidal rule as on
+* comp_x, 25 points a period show the circuit 3.016 GHz, 0.03 dB of gain at ss_hot.
+option method=trap
 let step = 1/3.0e9/25
 let stop = 110e-9 + 10*20e-9
 tran $&step $&stop 0 $&step

@@ -269,11 +269,53 @@ RF chain
 Controller and benches
 ----------------------
 
-- The transient gain of the chain runs 0.7 to 0.9 dB below its AC gain at the same
-  corner (17.3 dB in comp_x against 18.0 dB in ac_x at tt, 11.9 dB in chain against
-  12.8 dB in ac_x at ss_hot). The share of Gear integration's damping at 30 points a
-  period and the share of the drive level were not separated. The function row at
-  ss_hot misses by about this difference.
+- The transient benches read the X gain well below ac_x at ss_hot: 11.25 dB in
+  comp_x and 11.89 dB in chain against 13.24 dB (signoff sim before the change). The
+  cause is Gear integration. A -30 dBm tone on a scratch copy of ac_x at ss_hot, with
+  its static controls, reads 11.97, 12.98 and 13.16 dB at 30, 60 and 120 points a
+  period under Gear, and 13.03 and 13.16 dB at 30 and 60 points under the trapezoidal
+  rule. maxord=3 gave exactly the Gear figure, because ngspice raises the order only
+  from 1 to 2.
+- Gear's difference formula adds loss to every reactance and moves it up in frequency
+  by a fraction (2 pi f h)^2/3. At 30 points the shift alone accounts for 0.8 of the
+  1.2 dB, read off ac_x. The trapezoidal rule adds no loss and shows the circuit a
+  tone f as if at tan(pi f h)/(pi h). At ss_hot 8.5 GHz lies on the upper skirt of
+  the X response (about -7 dB/GHz), so this shift costs 0.17 dB at 30 points and
+  0.09 dB at 40, as ac_x read at the shifted frequency predicts. A tone set to
+  8.469 GHz, which 30 trapezoidal points show the circuit as 8.5 GHz, read 13.20 dB.
+  At tt the response peaks near 8.55 GHz and the shift hardly matters.
+- The operating point is not the cause in X. At 110 ns in a scratch copy of comp_x at
+  ss_hot, vc_main, vc_drv and vb_drv lie within 0.1 mV of the DC operating point of
+  ac_x, vb_main is 1.6 mV high and the main current 34.4 mA against 34.0 mA, and the
+  gain reads 0.015 dB above the static tone under the same integration. The first
+  comp level is small enough: -40 dBm reads 0.03 dB above -30 dBm (Gear at 60
+  points).
+- The comp and chain benches now cap the step and use the trapezoidal rule: comp_x at
+  35 points a period, chain at 40 points of the X tone and comp_s at 25 points of
+  3 GHz. The figures below are signoff sim runs on the schematic, with the CPU time of
+  each run taken while the eight cores were shared. The before figures at tt, and
+  that of comp_s at ss_hot, come from the earlier signoff runs of the same schematic.
+
+  ===============  ======  ===========  ==========  =======  =============
+  Bench            Corner  Before (dB)  After (dB)  AC (dB)  CPU after
+  ===============  ======  ===========  ==========  =======  =============
+  comp_x           tt      16.85        17.76       17.80    8.3 min
+  comp_x           ss_hot  11.25        13.09       13.24    7.3 min
+  comp_s           tt      16.60        17.17       17.32    2.3 min
+  comp_s           ss_hot  12.38        12.95       13.34    2.5 min
+  chain, X         tt      17.14        17.61       17.80    15.4 min
+  chain, X         ss_hot  11.89        13.03       13.24    13.2 min
+  ===============  ======  ===========  ==========  =======  =============
+
+- The chain's X windows read 0.15 dB below comp_x at tt because of the S tone. The
+  same scratch copy of ac_x at tt with both tones at -30 dBm reads 17.61 dB at 8.5 GHz
+  against 17.76 dB with the X tone alone (40 trapezoidal points).
+- In S the first comp_s level still reads 0.16 dB below ac_s at tt and 0.39 dB at
+  ss_hot, because the main bias has not settled 100 ns after the wake. At 110 ns
+  vb_main stands 1.8 mV under its DC level at tt and 4.6 mV under it at ss_hot, the
+  main current is 7.2 mA against 7.6 mA with a static tone at ss_hot, and the gain
+  still rises by about 0.02 dB every 2 ns (signoff sim comp_s, and scratch copies of
+  ac_s with a static tone at 50 points).
 
 - In power-down, band passes to xband without a register. During reset that path set
   xband whenever band was high, so it is gated by the synchronised reset.
