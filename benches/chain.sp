@@ -41,11 +41,11 @@ rl rfout 0 50
 * XSPICE devices make ngspice cut trtol to 1, which doubles the time points. The default is
 * restored, as on the benches without them.
 set xtrtol=7
-* Gear integration read the X gain 1.2 dB low at ss_hot with 30 points a period. With the
-* trapezoidal rule as on comp_x, 40 points show the circuit 8.518 GHz for the X tone, 0.09 dB
-* of gain at ss_hot, and 3.001 GHz for the S tone.
+* Gear integration read the X gain 1.2 dB low at ss_hot. With the trapezoidal rule as on
+* comp_x, 30 points an X period show the circuit 8.531 GHz for the X tone, 0.17 dB of gain at
+* ss_hot, and 3.001 GHz for the S tone.
 option method=trap
-let step = 1/8.5e9/40
+let step = 1/8.5e9/30
 tran $&step 425n 0 $&step
 let vs = v(src)
 let vout = v(rfout)

@@ -55,12 +55,12 @@ rl rfout 0 50
 * XSPICE devices make ngspice cut trtol to 1, which doubles the time points. The default is
 * restored, as on the benches without them.
 set xtrtol=7
-* Gear integration damps the tuned networks and read the X gain 2.0 dB low at ss_hot with 25
-* points a period. The trapezoidal rule does not damp, but a step h shows the circuit a tone f
-* as if at tan(pi f h)/(pi h). With 35 points that is 8.523 GHz, which reads the X gain
-* 0.12 dB low at ss_hot, where 8.5 GHz lies on the upper skirt of the response.
+* Gear integration read the X gain 2.0 dB low at ss_hot with 25 points a period. The
+* trapezoidal rule does not damp, but a step h shows the circuit a tone f as if at
+* tan(pi f h)/(pi h). With 28 points that is 8.536 GHz, which by ac_x costs 0.20 dB of X gain
+* at ss_hot and adds 0.12 dB at ff_cold, because 8.5 GHz lies on a skirt of the response there.
 option method=trap
-let step = 1/8.5e9/35
+let step = 1/8.5e9/28
 let stop = 110e-9 + 7*20e-9
 tran $&step $&stop 0 $&step
 let vs = v(src)

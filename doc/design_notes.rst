@@ -281,32 +281,46 @@ Controller and benches
   1.2 dB, read off ac_x. The trapezoidal rule adds no loss and shows the circuit a
   tone f as if at tan(pi f h)/(pi h). At ss_hot 8.5 GHz lies on the upper skirt of
   the X response (about -7 dB/GHz), so this shift costs 0.17 dB at 30 points and
-  0.09 dB at 40, as ac_x read at the shifted frequency predicts. A tone set to
-  8.469 GHz, which 30 trapezoidal points show the circuit as 8.5 GHz, read 13.20 dB.
-  At tt the response peaks near 8.55 GHz and the shift hardly matters.
+  0.09 dB at 40, as ac_x read at the shifted frequency predicts. At tt the response
+  peaks near 8.55 GHz and the shift hardly matters.
 - The operating point is not the cause in X. At 110 ns in a scratch copy of comp_x at
   ss_hot, vc_main, vc_drv and vb_drv lie within 0.1 mV of the DC operating point of
   ac_x, vb_main is 1.6 mV high and the main current 34.4 mA against 34.0 mA, and the
   gain reads 0.015 dB above the static tone under the same integration. The first
   comp level is small enough: -40 dBm reads 0.03 dB above -30 dBm (Gear at 60
   points).
-- The comp and chain benches now cap the step and use the trapezoidal rule: comp_x at
-  35 points a period, chain at 40 points of the X tone and comp_s at 25 points of
-  3 GHz. The figures below are signoff sim runs on the schematic, with the CPU time of
-  each run taken while the eight cores were shared. The before figures at tt, and
-  that of comp_s at ss_hot, come from the earlier signoff runs of the same schematic.
+- The comp and chain benches now cap the step and use the trapezoidal rule. The
+  number of points a period was held to the CPU each bench had: comp_x takes 28 points
+  of 8.5 GHz (25 before), chain 30 points of 8.5 GHz as before, and comp_s 25 points of
+  3 GHz as before. The figures below are signoff sim runs on the schematic, except the
+  before runs at tt of comp_x and chain, which are copies of the signoff deck run by
+  hand. The comp_s before figures come from the earlier signoff runs, whose CPU time
+  we did not take again. CPU times are user time on eight shared cores and move by
+  about 20 % with the load.
 
-  ===============  ======  ===========  ==========  =======  =============
-  Bench            Corner  Before (dB)  After (dB)  AC (dB)  CPU after
-  ===============  ======  ===========  ==========  =======  =============
-  comp_x           tt      16.85        17.76       17.80    8.3 min
-  comp_x           ss_hot  11.25        13.09       13.24    7.3 min
-  comp_s           tt      16.60        17.17       17.32    2.3 min
-  comp_s           ss_hot  12.38        12.95       13.34    2.5 min
-  chain, X         tt      17.14        17.61       17.80    15.4 min
-  chain, X         ss_hot  11.89        13.03       13.24    13.2 min
-  ===============  ======  ===========  ==========  =======  =============
+  ========  ======  ===========  ==========  =======  ==========  =========
+  Bench     Corner  Before (dB)  After (dB)  AC (dB)  CPU before  CPU after
+  ========  ======  ===========  ==========  =======  ==========  =========
+  comp_x    tt      16.85        17.76       17.80    5.7 min     5.8 min
+  comp_x    ss_hot  11.25        13.02       13.24    5.5 min     7.0 min
+  comp_s    tt      16.60        17.17       17.32                2.3 min
+  comp_s    ss_hot  12.38        12.95       13.34                2.5 min
+  chain, X  tt      17.14        17.62       17.80    9.8 min     10.5 min
+  chain, X  ss_hot  11.89        12.95       13.24    12.1 min    10.3 min
+  ========  ======  ===========  ==========  =======  ==========  =========
 
+- The shift that remains is about 0.4 %. Read off ac_x at 28 points, it takes the X
+  gain 0.20 dB low at ss_hot and 0.19 dB low at ss_cold, and 0.03, 0.07 and 0.12 dB
+  high at tt, ff_hot and ff_cold, where 8.5 GHz lies below the peak. At 30 points each
+  figure is about 0.02 dB smaller. The transient benches were run at tt and ss_hot
+  only. In S the shift is worth 0.03 dB at ss_hot.
+- Holding the X error within 0.1 dB at every corner takes 40 points a period. comp_x
+  then gave 13.12 dB at ss_hot (scratch copy) and took 9.2 min at tt, and chain gave
+  13.05 and 13.03 dB at ss_hot and took 15.4 min at tt (signoff sim), about 1.6 times
+  the CPU of the Gear runs. A tone set to arctan(pi f0 h)/(pi h), which the
+  trapezoidal rule shows the circuit as f0, removed the error at no cost in the
+  scratch copy of ac_x (13.20 dB at 25 and 30 points), but the post steps would then
+  have to measure at that frequency.
 - The chain's X windows read 0.15 dB below comp_x at tt because of the S tone. The
   same scratch copy of ac_x at tt with both tones at -30 dBm reads 17.61 dB at 8.5 GHz
   against 17.76 dB with the X tone alone (40 trapezoidal points).
