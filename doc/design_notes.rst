@@ -303,7 +303,8 @@ Controller and benches
 ----------------------
 
 - The transient benches read the X gain well below ac_x at ss_hot: 11.25 dB in
-  comp_x and 11.89 dB in chain against 13.24 dB (signoff sim before the change). The
+  comp_x and 11.89 dB in chain against 13.24 dB (signoff sim before the change, on the
+  chain before the driver was widened). The
   cause is Gear integration. A -30 dBm tone on a scratch copy of ac_x at ss_hot, with
   its static controls, reads 11.97, 12.98 and 13.16 dB at 30, 60 and 120 points a
   period under Gear, and 13.03 and 13.16 dB at 30 and 60 points under the trapezoidal
