@@ -37,38 +37,46 @@ held at vdd_pa by a switch that is on by default, and nothing on vdd_io conducts
 Every figure below comes from `signoff sim signoff/gurneyband.toml BENCH --corner C
 --samples 0` on the schematic (transistors with junction areas computed by the models,
 estimated wire loads, lumped passives), one bench at one corner, on the design as
-committed. No layout is drawn yet, so no figure is extracted, and the mismatch rows run
-only in the whole sign-off (their spread comes from the `.ci/run` of this design). Each
-cell is the worst value of the row at that corner.
+committed. No layout is drawn yet, so no figure is extracted. Each cell is the worst
+value of the row at that corner. The CPU column is one run at tt, with five runs sharing
+eight cores.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Bench | CPU a run at tt |
 |---|---|---|---|---|---|---|---|---|
-| gain_s | at least 12 dB | 17.3 | 13.3 | 12.3 | 20.4 | 20.0 | ac_s | 0.1 min |
-| gain_x | at least 12 dB | 17.8 | 13.2 | 15.5 | 15.5 | 18.7 | ac_x | 0.1 min |
-| bw_s | at least 0.6 GHz | 0.71 | 0.75 | 0.75 | 0.69 | 0.68 | ac_s | |
-| bw_x | at least 1.2 GHz | 1.48 | 1.46 | 1.29 | 2.16 | 1.60 | ac_x | |
-| op1db_x (out of reach) | at least 9 dBm | **-1.9** | **-4.6** | **-2.7** | **-4.5** | **0.4** | comp_x | 7.1 min |
-| pae_s | at least 15 % | **12.1** | **10.9** | 16.4 | **8.0** | **12.8** | comp_s | 3.7 min |
-| op1db_s (stretch) | at least 14 dBm | 7.6 | 7.0 | 9.3 | 6.4 | 8.0 | comp_s | |
-| pae_x (stretch) | at least 8 % | 0.7 | 0.4 | 1.0 | 0.3 | 1.1 | comp_x | |
-| wake_s | at most 100 ns | 65.0 | 72.2 | 59.6 | 66.1 | 60.3 | wake_s | 1.5 min |
-| wake_x | at most 100 ns | 36.2 | 43.5 | 38.8 | 38.4 | 31.3 | wake_x | 3.0 min |
-| ipd (ff_hot only) | at most 20 uA | | | | 5.1 | | pd | 1.7 min |
-| pdc_q (tt only) | at most 130 mW | 88.2 | | | | | quiescent | 1.7 min |
-| startup | at most 50 ns | 6.3 | 5.4 | 8.3 | 3.3 | 6.2 | startup | 0.5 min |
-| k_s | at least 1 | 2.74 | 2.74 | 2.81 | 2.67 | 2.74 | stab_s | 0.3 min |
-| delta_s | at most 1 | 0.816 | 0.813 | 0.811 | 0.824 | 0.820 | stab_s | |
-| k_x | at least 1 | 2.01 | 2.42 | 2.15 | 2.27 | 1.54 | stab_x | 0.5 min |
-| delta_x | at most 1 | 0.814 | 0.812 | 0.806 | 0.824 | 0.824 | stab_x | |
-| function_tt, function | at least 12 dB | 17.1 | **11.9** | 12.3 | 15.1 | 18.5 | chain | 14 min |
+| gain_s | at least 12 dB | 19.7 | 15.9 | 15.1 | 23.0 | 23.1 | ac_s | 0.1 min |
+| gain_x | at least 12 dB | 19.4 | 15.5 | 17.3 | 17.5 | 20.7 | ac_x | 0.1 min |
+| bw_s | at least 0.6 GHz | 0.69 | 0.73 | 0.72 | 0.67 | 0.65 | ac_s | |
+| bw_x | at least 1.2 GHz | 2.37 | 1.88 | 1.57 | 6.24 | 4.43 | ac_x | |
+| op1db_x (out of reach) | at least 9 dBm | **-1.0** | **-3.2** | **-1.2** | **-4.1** | **1.0** | comp_x | 7.4 min |
+| pae_s | at least 15 % | **12.1** | **11.6** | 18.2 | **7.5** | **11.5** | comp_s | 2.8 min |
+| op1db_s (stretch) | at least 14 dBm | 7.7 | 7.3 | 9.8 | 6.5 | 7.8 | comp_s | |
+| pae_x (stretch) | at least 8 % | 0.8 | 0.6 | 1.2 | 0.3 | 1.2 | comp_x | |
+| wake_s | at most 100 ns | 67.6 | 78.0 | 62.9 | 73.0 | 62.9 | wake_s | 1.3 min |
+| wake_x | at most 100 ns | 37.9 | 46.1 | 40.3 | 37.0 | 32.8 | wake_x | 2.2 min |
+| ipd (ff_hot only) | at most 20 uA | | | | 5.3 | | pd | 1.0 min (ff_hot) |
+| pdc_q (tt only) | at most 130 mW | 95.5 | | | | | quiescent | 1.0 min |
+| startup | at most 50 ns | 3.2 | 6.3 | 5.2 | 3.9 | 4.0 | startup | 0.3 min |
+| k_s | at least 1 | 2.89 | 2.89 | 2.97 | 2.48 | 2.52 | stab_s | 0.2 min |
+| delta_s | at most 1 | 0.819 | 0.814 | 0.813 | 0.824 | 0.829 | stab_s | |
+| k_x | at least 1 | 2.08 | 2.55 | 2.49 | 2.00 | 1.58 | stab_x | 0.2 min |
+| delta_x | at most 1 | 0.819 | 0.812 | 0.809 | 0.831 | 0.831 | stab_x | |
+| function_tt, function | at least 12 dB | 19.1 | 15.1 | 15.0 | 17.1 | 20.4 | chain | 8.8 min |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | | logic | under 0.1 min |
-| gain_x_mismatch (16 samples at tt) | at least 12 dB | 17.5 to 18.1 | | | | | ac_x | |
-| pdc_q_mismatch (16 samples at tt) | at most 130 mW | up to 92.1 | | | | | quiescent | |
+| gain_x_mismatch (16 samples at tt) | at least 12 dB | 19.03 to 19.79 | | | | | ac_x | 1.0 min for 17 runs |
+| pdc_q_mismatch (16 samples at tt) | at most 130 mW | see below | | | | | quiescent | |
 
 Figures in bold miss their row and stand in signoff/pending with their reasons. The rows
-model_op1db_x, flow_setup, flow_hold and flow_route have no bench yet. The CPU times were
-taken with ten runs sharing eight cores, so they read about 15 % high. quiescent runs
-17 times in the sign-off (tt and 16 mismatch samples), ac_x 21 times.
+model_op1db_x, flow_setup, flow_hold and flow_route have no bench yet. gain_x over the
+16 mismatch samples spreads from 19.03 to 19.79 dB with a standard deviation of 0.22 dB
+(signoff sim ac_x at tt with its samples). quiescent runs 17 times in the sign-off (tt
+and 16 mismatch samples), and the spread of pdc_q_mismatch is the one that `.ci/run`
+prints.
+
+The transient benches (comp_s, comp_x, chain) use the trapezoidal rule with a step of
+1/28 to 1/30 of an 8.5 GHz period, because Gear integration damped the tuned networks
+and read the X gain up to 2 dB low. They still read the X gain about 0.2 dB low at the
+slow corners, where 8.5 GHz lies on the upper skirt of the response (design notes,
+Controller and benches).
 
 Device peaks up to each state's compression point, against the project's goals of 1.5 V
 across any pair of sg13_lv terminals and 3.6 V for sg13_hv (comp_s and comp_x). signoff's
@@ -78,40 +86,52 @@ comp_stress.csv after the sign-off:
 
 | Peak | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| sg13_lv, S state | 1.30 | 1.30 | 1.39 | 1.29 | 1.34 |
-| sg13_lv, X state | 1.45 | 1.40 | 1.48 | 1.36 | **1.54** |
-| sg13_hv, S state | 2.39 | 2.22 | 2.38 | 2.57 | 2.61 |
-| sg13_hv, X state | 2.35 | 2.15 | 2.16 | 2.53 | 2.56 |
+| sg13_lv, S state | 1.29 | 1.28 | 1.38 | 1.27 | 1.31 |
+| sg13_lv, X state | 1.42 | 1.38 | 1.46 | 1.33 | 1.498 |
+| sg13_hv, S state | 2.37 | 2.20 | 2.39 | 2.56 | 2.58 |
+| sg13_hv, X state | 2.34 | 2.16 | 2.14 | 2.53 | 2.54 |
 
-Every sg13_lv peak is a driver drain to bulk, and in X it passes 1.5 V at ff_cold, which
-stands in signoff/pending. The sg13_hv peak is the drain to bulk of the sink under the
-vdd_io feed's mirror diode (that drain sits about 1 V under vdd_io), except in S at the
-slow corners, where it is the main stage's common gate, gate to bulk.
+Every sg13_lv peak is a driver drain to bulk. In X at ff_cold it stays 2 mV inside
+1.5 V, so extraction must be checked against it. The sg13_hv peak is the drain to bulk
+of the sink under the vdd_io feed's mirror diode (that drain sits about 1 V under
+vdd_io), except in S at the slow corners, where it is the main stage's common gate,
+gate to bulk.
 
 Other figures from the same runs:
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
-| vc_main, peak over the wake (V) | 1.82 | 1.93 | 1.98 | 1.70 | 1.72 | wake_s |
-| vc_main at the end of fc, S (V) | 1.81 | 1.88 | 1.91 | 1.70 | 1.72 | wake_s |
-| Main current at rest, both sides, S / X (mA) | 9.1 / 39.2 | 7.2 / 34.3 | 5.4 / 24.2 | 12.9 / 55.0 | 10.0 / 41.0 | comp_s, comp_x |
-| Output network efficiency, S / X (%) | 64.2 / 40.3 | 63.0 / 34.6 | 64.3 / 36.5 | 63.7 / 43.9 | 64.5 / 45.4 | omn |
-| Drain load, S (ohm) | 119 + j6 | 107 - j3 | 105 - j1 | 135 + j20 | 130 + j22 | omn |
+| vc_main, peak over the wake (V) | 1.83 | 1.92 | 2.00 | 1.71 | 1.75 | wake_s |
+| vc_main at the end of fc, S (V) | 1.82 | 1.88 | 1.93 | 1.70 | 1.74 | wake_s |
+| Main current at rest, both sides, S / X (mA) | 9.6 / 42.0 | 7.8 / 36.5 | 5.9 / 26.8 | 13.8 / 59.3 | 11.3 / 46.5 | comp_s, comp_x |
+| Output network efficiency, S / X (%) | 64.1 / 44.6 | 63.1 / 39.1 | 64.3 / 41.0 | 63.4 / 47.7 | 64.2 / 49.1 | omn |
+| Drain load, S (ohm) | 125 + j8 | 113 - j3 | 111 - j1 | 141 + j23 | 135 + j26 | omn |
 | S2's switched capacitance (fF) | 427 | 479 | 481 | 374 | 375 | omn |
 | Worst trap impedance at 8.5 GHz, 10 % on C and wire (ohm) | 2.88 | 3.67 | 3.67 | 4.51 | 4.51 | omn |
 | Worst common-mode loop, 2.5 to 18 GHz (ohm) | 2.55 | 2.42 | 2.53 | 2.64 | 2.74 | omn |
 
-At tt the quiescent power is 28.2 mW in S and 88.2 mW in X, of which vdd_io carries
-0.42 mA (1.4 mW). In power-down at ff_hot vdd_io draws 0.75 uA of the 5.1 uA. The
+At tt the quiescent power is 31.4 mW in S and 95.5 mW in X, of which vdd_io carries
+0.47 mA (1.6 mW). In power-down at ff_hot vdd_io draws 0.59 uA of the 5.3 uA. The
 trap exceeds its 3 ohm budget at the corners with 10 % on both its capacitor and its
 wire, which the budget allows for but no row holds.
 
 The X-band compression row is out of reach on this kit (the design review, R12), and
 S-band PAE misses 15 % everywhere but ss_cold. The main stage compresses at its cascode
-knee near 7.6 dBm, while the driver and bias draw about 15 mW that the main stage's
-output cannot carry to 15 %. The attempts are recorded in doc/attempts. The chain's
-transient X gain runs about 1.3 dB below its AC gain at ss_hot, which takes the function
-row under 12 dB there.
+knee near 7.7 dBm, while the driver and bias draw about 17 mW that the main stage's
+output cannot carry to 15 %. The attempts are recorded in doc/attempts.
+
+### Crossings
+
+Each block's shortest bench was also run, outside CI, at six crossings of the
+specification's ranges (slow and cold at high supply, fast and hot at low supply, and
+slow and fast MOS each with the other end's passives), and with vdd absent while vdd_pa
+and vdd_io are up. `make crossings` runs them (about 50 CPU minutes, 25 minutes with two
+simulations at once), and the crossing record in doc/ keeps every figure. On the design
+as committed all 62 runs pass every row they print. The least margins there are gain_x
+of 14.1 dB (ss_hot_bcs), bw_s of 0.608 GHz (ff_cold_wcs) and wake_s of 84.5 ns
+(ss_hot_bcs). The first run failed five runs (bw_x at the fast crossings with
+worst-case passives, pd and quiescent at two slow crossings, and pd with vdd absent),
+and each was mended in the circuit or the bench.
 
 ## Pins
 
@@ -138,9 +158,10 @@ row under 12 dB there.
 | rtl/, tb/ | the controller gb_ctrl and its self-checking testbench |
 | benches/ | ngspice testbenches, one a figure group |
 | gurneyband/ | measurement code: coherent DFT, compression, PAE, settling, bandwidth, stability |
-| scripts/ | controller synthesis to kit cells and the generator of its SPICE view |
+| scripts/ | controller synthesis to kit cells, the generator of its SPICE view, the crossings runner |
+| crossings/ | the crossing corners' configuration and the power-up testbench with vdd absent |
 | signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| doc/ | design review table, design notes, attempt records |
+| doc/ | design review table, design notes, crossing record, attempt records |
 
 ## Running
 
@@ -155,9 +176,11 @@ Set up, build and test:
     python3 -m pip install numpy scipy scikit-rf pytest matplotlib
     make all && make test
 
-Run the whole sign-off (about half an hour on eight cores), or one bench at one corner:
+Run the whole sign-off (about half an hour on eight cores), one bench at one corner, or
+the crossing corners (outside CI):
 
     signoff run signoff/gurneyband.toml
     signoff sim signoff/gurneyband.toml ac_x --corner tt
+    make crossings
 
 `.ci/run` does all of this from a clean clone, installs what it uses and prints the open items.
