@@ -109,6 +109,15 @@ pd gives 5.1 uA at ff_hot (signoff sim pd), and the startup bench 6.3 ns at tt
 copy of pd at ff_hot gives vc_main at vdd_pa, 0.82 uA from vdd_io and 8.1 uA from
 vdd_pa, against 5.7 uA from vdd_pa before the fast copy was doubled.
 
+- At the crossing of ss MOS, -40 C and high supply, pd read -21.4 uA (make crossings),
+  because vc_main, at 2.0 V awake, was still running back into vdd_pa during the
+  averaging window. The hold switch's gate rose through about 270 kohm of rhigh. The
+  pull-up is now about 68 kohm (50 uA from vdd_io while awake) with a release switch of
+  4 um, and the same run gives 2.75 uA. vc_main still peaks at 1.84 V (ff_hot) and
+  2.06 V (ss_cold) just after the sleep, because the vdd_io feed's mirror turns off
+  more slowly than the stack under vc_main, and the common-source drain then reaches
+  1.22 V (io_first in make crossings).
+
 RF chain
 --------
 
