@@ -63,14 +63,15 @@ eight cores.
 | function_tt, function | at least 12 dB | 19.1 | 15.1 | 15.0 | 17.1 | 20.4 | chain | 8.8 min |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | | logic | under 0.1 min |
 | gain_x_mismatch (16 samples at tt) | at least 12 dB | 19.03 to 19.79 | | | | | ac_x | 1.0 min for 17 runs |
-| pdc_q_mismatch (16 samples at tt) | at most 130 mW | see below | | | | | quiescent | |
+| pdc_q_mismatch (16 samples at tt) | at most 130 mW | 89.2 to 99.8 | | | | | quiescent | 1.0 min a sample |
 
 Figures in bold miss their row and stand in signoff/pending with their reasons. The rows
 model_op1db_x, flow_setup, flow_hold and flow_route have no bench yet. gain_x over the
 16 mismatch samples spreads from 19.03 to 19.79 dB with a standard deviation of 0.22 dB
-(signoff sim ac_x at tt with its samples). quiescent runs 17 times in the sign-off (tt
-and 16 mismatch samples), and the spread of pdc_q_mismatch is the one that `.ci/run`
-prints.
+(signoff sim ac_x at tt with its samples). Quiescent power over the same 16 samples
+spreads from 89.2 to 99.8 mW in X and from 29.0 to 33.2 mW in S (the `.ci/run` of this
+design, whose nominal figures match the table). quiescent runs 17 times in the sign-off
+(tt and 16 mismatch samples).
 
 The transient benches (comp_s, comp_x, chain) use the trapezoidal rule with a step of
 1/28 to 1/30 of an 8.5 GHz period, because Gear integration damped the tuned networks
