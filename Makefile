@@ -60,7 +60,7 @@ clean:
 	rm -rf $(BUILD)
 
 # CROSSING CORNERS
-# About 55 CPU minutes, half an hour with two simulations at once, so it stays out of all,
+# About 50 CPU minutes, 25 minutes with two simulations at once, so it stays out of all,
 # test and CI.
 crossings: all
 	$(PYTHON) scripts/crossings.py

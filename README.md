@@ -73,8 +73,9 @@ spreads from 89.2 to 99.8 mW in X and from 29.0 to 33.2 mW in S (the `.ci/run` o
 design, whose nominal figures match the table). quiescent runs 17 times in the sign-off
 (tt and 16 mismatch samples).
 
-The transient benches (comp_s, comp_x, chain) use the trapezoidal rule with a step of
-1/28 to 1/30 of an 8.5 GHz period, because Gear integration damped the tuned networks
+The transient benches use the trapezoidal rule with a capped step (1/28 of an 8.5 GHz
+period in comp_x, 1/30 in chain, 1/25 of a 3 GHz period in comp_s), because Gear
+integration damped the tuned networks
 and read the X gain up to 2 dB low. They still read the X gain about 0.2 dB low at the
 slow corners, where 8.5 GHz lies on the upper skirt of the response (design notes,
 Controller and benches).
