@@ -75,9 +75,8 @@ design, whose nominal figures match the table). quiescent runs 17 times in the s
 
 The transient benches use the trapezoidal rule with a capped step (1/28 of an 8.5 GHz
 period in comp_x, 1/30 in chain, 1/25 of a 3 GHz period in comp_s), because Gear
-integration damped the tuned networks
-and read the X gain up to 2 dB low. They still read the X gain about 0.2 dB low at the
-slow corners, where 8.5 GHz lies on the upper skirt of the response (design notes,
+integration damped the tuned networks and read the X gain up to 2 dB low. They still
+read the X gain about 0.2 dB low at the slow corners, where 8.5 GHz lies on the upper skirt of the response (design notes,
 Controller and benches).
 
 Device peaks up to each state's compression point, against the project's goals of 1.5 V
