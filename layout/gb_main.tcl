@@ -15,6 +15,14 @@ proc main_unit_is_p {i} {
     return [expr {($i % 4) == 0 || ($i % 4) == 3}]
 }
 
+# The two halves swap tracks at the centre line, so each net meets the same
+# neighbours: a unit on its first track uses the near gate bus, the lower cascode
+# strap and the upper drain strap.
+proc main_unit_first_track {i} {
+    global main_units
+    return [expr {[main_unit_is_p $i] == ($i < $main_units / 2)}]
+}
+
 proc main_mirror {x} {
     global main_width
     return [expr {$main_width - $x}]
@@ -101,20 +109,18 @@ proc draw_gb_main {} {
     device c8 cap_cmim [expr {$cx - 5.6}] 159.3 w 10 l 10
     via_stack m3 m6 80.5 171.3 83.1 173.9
     rect m6 80.5 169.5 83.1 173.9
-    rect m3 80.5 173.5 82.1 175.3
-    via_stack m2 m3 80.5 174.5 82.1 175.3
-    rect m5 87.4 170.5 90.0 172.7
-    via_stack m3 m5 87.4 171.3 90.0 172.7
-    rect m3 87.9 171.3 89.5 174.0
-    via_stack m2 m3 87.9 173.2 89.5 174.0
+    rect m5 89.8 170.5 92.4 172.7
+    via_stack m3 m5 89.8 171.3 92.4 172.7
+    rect m3 90.2 171.3 91.8 175.3
+    via_stack m2 m3 90.0 174.5 92.0 175.3
 
-    main_resistor r2 97.0 164.9 1.56 3.09 w 2 l 4.2
-    rect m2 96.07 167.055 97.93 174.0
-    rect m2 96.07 160.2 97.93 162.745
-    via_stack m2 m3 96.07 160.2 97.93 161.0
-    rect m3 96.07 160.2 101.5 161.0
-    rect m3 100.7 160.2 101.5 175.3
-    via_stack m2 m3 100.5 174.5 101.7 175.3
+    main_resistor r2 73.0 164.9 1.56 3.09 w 2 l 4.2
+    rect m2 72.07 167.055 73.93 174.0
+    rect m2 72.07 160.2 73.93 162.745
+    via_stack m2 m3 72.07 160.2 73.93 161.0
+    rect m3 68.5 160.2 73.93 161.0
+    rect m3 68.5 160.2 69.3 175.3
+    via_stack m2 m3 68.3 174.5 69.5 175.3
 
     # SUBSTRATE TIES
     main_tie 10.0 171.5 160.0 172.5
@@ -150,16 +156,12 @@ proc draw_gb_main {} {
         rect m1 [expr {$x - 0.15}] $cs_hi [expr {$x + 0.15}] 184.35
         rect m2 [expr {$x - 0.15}] $cs_hi [expr {$x + 0.15}] 184.35
         via_stack m1 m2 [expr {$x - 0.6}] 181.55 [expr {$x + 0.6}] 184.1
-        if {[main_unit_is_p $i]} {
+        if {[main_unit_first_track $i]} {
             via_stack m2 m3 [expr {$x - 0.6}] 181.75 [expr {$x + 0.6}] 182.65
-        } else {
-            via_stack m2 m3 [expr {$x - 0.6}] 183.0 [expr {$x + 0.6}] 183.9
-        }
-        # gate stub to inp (near bus) or inn (far bus)
-        if {[main_unit_is_p $i]} {
             set bus_y1 174.5
             set bus_y2 175.3
         } else {
+            via_stack m2 m3 [expr {$x - 0.6}] 183.0 [expr {$x + 0.6}] 183.9
             set bus_y1 173.2
             set bus_y2 174.0
         }
@@ -167,19 +169,33 @@ proc draw_gb_main {} {
         via_stack m1 m2 [expr {$x - 0.2}] $bus_y1 [expr {$x + 0.2}] $bus_y2
     }
 
-    # cascode node straps, xp below xn
+    # cascode node straps
     set first [main_unit_x 0]
     set last [main_unit_x [expr {$main_units - 1}]]
-    rect m3 [expr {$first - 0.6}] 181.75 [expr {$last + 0.6}] 182.65
-    rect m3 [expr {[main_unit_x 1] - 0.6}] 183.0 [expr {[main_unit_x 58] + 0.6}] 183.9
+    set first_n [main_unit_x 1]
+    set last_n [main_unit_x [expr {$main_units - 2}]]
+    rect m3 [expr {$first - 0.6}] 181.75 [expr {$cx - 1.0}] 182.65
+    rect m3 [expr {$first_n - 0.6}] 183.0 [expr {$cx + 0.4}] 183.9
+    rect m3 [expr {$cx - 0.4}] 181.75 [expr {$cx + 0.4}] 183.9
+    rect m3 [expr {$cx - 0.4}] 181.75 [expr {$last_n + 0.6}] 182.65
+    rect m3 [expr {$cx + 1.0}] 183.0 [expr {$last + 0.6}] 183.9
+    via_stack m3 m4 [expr {$cx - 3.5}] 181.75 [expr {$cx - 1.0}] 182.65
+    via_stack m3 m4 [expr {$cx + 1.0}] 183.0 [expr {$cx + 3.5}] 183.9
+    rect m4 [expr {$cx - 3.5}] 181.75 [expr {$cx + 3.5}] 183.9
 
     # input buses and pads
-    rect m2 2.0 174.5 [expr {$last + 0.5}] 175.3
+    rect m2 2.0 174.5 [expr {$cx - 1.0}] 175.3
+    rect m2 [expr {$first_n - 0.5}] 173.2 [expr {$cx + 0.4}] 174.0
+    rect m2 [expr {$cx - 0.4}] 173.2 [expr {$cx + 0.4}] 175.3
+    rect m2 [expr {$cx - 0.4}] 174.5 [main_mirror 2.0] 175.3
+    rect m2 [expr {$cx + 1.0}] 173.2 [expr {$last + 0.5}] 174.0
+    via_stack m2 m3 [expr {$cx - 4.0}] 174.5 [expr {$cx - 1.5}] 175.3
+    via_stack m2 m3 [expr {$cx + 1.5}] 173.2 [expr {$cx + 4.0}] 174.0
+    rect m3 [expr {$cx - 4.0}] 173.2 [expr {$cx + 4.0}] 175.3
     rect m2 2.0 172.0 6.0 175.3
     via_stack m2 m7 0 163.5 8.5 172.0
     pin inp m7 0 163.5 8.5 172.0
-    rect m2 [main_mirror [expr {$last + 0.5}]] 173.2 [main_mirror 2.0] 174.0
-    rect m2 [main_mirror 6.0] 172.0 [main_mirror 2.0] 174.0
+    rect m2 [main_mirror 6.0] 172.0 [main_mirror 2.0] 175.3
     via_stack m2 m7 [main_mirror 8.5] 163.5 $w 172.0
     pin inn m7 [main_mirror 8.5] 163.5 $w 172.0
 
@@ -192,8 +208,7 @@ proc draw_gb_main {} {
     }
 
     # COMMON-GATE ROW
-    # Middle stripe is the cascode source; the outer drain stripes reach the dp strap
-    # over the upper half of the row or the dn strap over the lower half.
+    # Middle stripe is the cascode source; the outer stripes are the drain.
     set cg_y 184.1
     set cg_lo 184.35
     set cg_hi 194.21
@@ -201,8 +216,8 @@ proc draw_gb_main {} {
         set x [main_unit_x $i]
         device cg_$i sg13_hv_nmos [expr {$x - 0.98}] $cg_y w 10 l 0.45 nf 2 \
             viasrc 0 viadrn 0 viagate 0 conn_gates 1 topc 1 botc 0
-        via_stack m1 m2 [expr {$x - 0.25}] $cg_lo [expr {$x + 0.25}] $cg_hi
-        if {[main_unit_is_p $i]} {
+        via_stack m1 m2 [expr {$x - 0.2}] $cg_lo [expr {$x + 0.2}] $cg_hi
+        if {[main_unit_first_track $i]} {
             set strap_y1 190.1
             set strap_y2 194.2
             set bus_y1 195.3
@@ -213,65 +228,75 @@ proc draw_gb_main {} {
             set bus_y1 196.6
             set bus_y2 197.4
         }
-        foreach sign {-1 1} {
-            set a [expr {$x + $sign * 0.58}]
-            set b [expr {$x + $sign * 1.06}]
-            set x1 [expr {min($a, $b)}]
-            set x2 [expr {max($a, $b)}]
-            via_stack m1 m2 $x1 $cg_lo $x2 $cg_hi
-            via_stack m2 m3 $x1 $strap_y1 $x2 $strap_y2
+        # Metal2 only under the unit's own strap, to keep dp and dn apart.
+        foreach dx {-0.83 0.83} {
+            set s [expr {$x + $dx}]
+            rect m1 [expr {$s - 0.15}] $cg_lo [expr {$s + 0.15}] $cg_hi
+            rect m2 [expr {$s - 0.15}] $strap_y1 [expr {$s + 0.15}] $strap_y2
+            main_stripe_via v1 $s $strap_y1 $strap_y2
+            main_stripe_via v2 $s $strap_y1 $strap_y2
         }
         rect m1 [expr {$x - 0.2}] 194.5 [expr {$x + 0.2}] $bus_y2
         via_stack m1 m2 [expr {$x - 0.2}] $bus_y1 [expr {$x + 0.2}] $bus_y2
     }
 
     # cascode gate buses
-    rect m2 [expr {$first - 0.5}] 195.3 [expr {$last + 0.5}] 196.1
-    rect m2 [expr {[main_unit_x 1] - 0.5}] 196.6 [expr {[main_unit_x 58] + 0.5}] 197.4
+    rect m2 [expr {$first - 0.5}] 195.3 [expr {$cx - 1.0}] 196.1
+    rect m2 [expr {$first_n - 0.5}] 196.6 [expr {$cx + 0.4}] 197.4
+    rect m2 [expr {$cx - 0.4}] 195.3 [expr {$cx + 0.4}] 197.4
+    rect m2 [expr {$cx - 0.4}] 195.3 [expr {$last_n + 0.5}] 196.1
+    rect m2 [expr {$cx + 1.0}] 196.6 [expr {$last + 0.5}] 197.4
+    via_stack m2 m3 [expr {$cx - 4.0}] 195.3 [expr {$cx - 1.5}] 196.1
+    via_stack m2 m3 [expr {$cx + 1.5}] 196.6 [expr {$cx + 4.0}] 197.4
+    rect m3 [expr {$cx - 4.0}] 195.3 [expr {$cx + 4.0}] 197.4
 
-    # drain straps and pads
-    via_stack m3 m6 0 190.1 158.0 194.2
-    via_stack m3 m6 12.0 184.35 $w 188.45
+    # drain straps
+    # dn steps up through a link on Metal3 to Metal5, dp steps down over it on TopMetal2.
+    via_stack m3 m5 0 190.1 [expr {$cx - 1.9}] 194.2
+    via_stack m3 m5 12.0 184.35 [expr {$cx + 1.6}] 188.45
+    via_stack m3 m5 [expr {$cx - 1.6}] 184.35 [expr {$cx + 1.6}] 194.2
+    via_stack m3 m5 [expr {$cx - 1.6}] 190.1 $w 194.2
+    via_stack m3 m5 [expr {$cx + 1.9}] 184.35 [main_mirror 12.0] 188.45
+    via_stack m5 m6 0 190.1 [expr {$cx - 3.5}] 194.2
+    via_stack m5 m6 12.0 184.35 [expr {$cx - 3.5}] 188.45
+    via_stack m5 m6 [expr {$cx + 3.5}] 190.1 $w 194.2
+    via_stack m5 m6 [expr {$cx + 3.5}] 184.35 [main_mirror 12.0] 188.45
+    via_stack m6 m7 [expr {$cx - 8.0}] 190.1 [expr {$cx - 3.5}] 194.2
+    via_stack m6 m7 [expr {$cx + 3.5}] 184.35 [expr {$cx + 8.0}] 188.45
+    rect m7 [expr {$cx - 8.0}] 190.1 [expr {$cx + 0.0}] 194.2
+    rect m7 [expr {$cx - 2.0}] 184.35 [expr {$cx + 2.0}] 194.2
+    rect m7 [expr {$cx + 0.0}] 184.35 [expr {$cx + 8.0}] 188.45
+
     via_stack m3 m7 0 185.125 8.5 193.625
     pin dp m7 0 185.125 8.5 193.625
     via_stack m3 m7 [main_mirror 8.5] 185.125 $w 193.625
     pin dn m7 [main_mirror 8.5] 185.125 $w 193.625
 
     # DRAIN CAPACITOR C1
-    # Top plate dp, bottom plate dn; dn climbs to TopMetal2 to cross the dp strap.
+    # Top plate dp from the left half's upper strap, bottom plate dn from the right half's.
     set cap_y 200.6
     device c1 cap_cmim [expr {$cx - 8.65}] $cap_y w 16.1 l 16.1
-    rect m6 78.0 193.0 83.0 202.0
-    rect m5 87.0 196.0 92.0 $cap_y
-    via_stack m5 m7 87.0 196.0 92.0 199.6
-    rect m7 87.0 184.35 92.0 199.6
-    via_stack m6 m7 87.0 184.35 92.0 188.45
+    rect m6 [expr {$cx - 7.5}] 193.0 [expr {$cx - 3.5}] 202.0
+    rect m5 [expr {$cx + 2.5}] 194.0 [expr {$cx + 7.0}] $cap_y
 
     # CASCODE GATE CAPACITOR C9 AND FEEDS R3, R4
     device c9 cap_cmim [main_mirror 66.9] $cap_y w 57.7 l 57.7 lmax 100 wmax 100
-    via_stack m2 m3 106.5 195.3 108.1 196.1
-    rect m3 106.7 195.3 107.9 199.8
+    via_stack m2 m3 106.5 196.6 108.1 197.4
+    rect m3 106.7 196.6 107.9 199.8
     via_stack m3 m6 106.0 197.2 108.6 199.8
     rect m6 106.0 197.2 108.6 202.0
-    via_stack m2 m3 112.0 196.6 113.6 197.4
-    rect m3 112.2 196.6 113.4 199.8
+    via_stack m2 m3 112.0 195.3 113.6 196.1
+    rect m3 112.2 195.3 113.4 199.8
     via_stack m3 m5 112.0 197.2 114.6 199.8
     rect m5 112.0 197.2 114.6 $cap_y
 
     set feed_y 202.375
-    foreach xc [list 72.77 [main_mirror 72.77]] bus {cgp cgn} {
-        main_resistor r_$bus $xc $feed_y 0.81 1.315 w 0.5 l 0.65
-        if {$bus eq "cgp"} {
-            set bus_y1 195.3
-            set bus_y2 196.1
-        } else {
-            set bus_y1 196.6
-            set bus_y2 197.4
-        }
+    foreach xc [list 72.77 [main_mirror 72.77]] name {r3 r4} {
+        main_resistor $name $xc $feed_y 0.81 1.315 w 0.5 l 0.65
         rect m2 [expr {$xc - 0.18}] 199.4 [expr {$xc + 0.18}] [expr {$feed_y - 0.38}]
         via_stack m2 m3 [expr {$xc - 0.5}] 199.4 [expr {$xc + 0.5}] 200.2
-        rect m3 [expr {$xc - 0.3}] $bus_y1 [expr {$xc + 0.3}] 200.2
-        via_stack m2 m3 [expr {$xc - 0.5}] $bus_y1 [expr {$xc + 0.5}] $bus_y2
+        rect m3 [expr {$xc - 0.3}] 195.3 [expr {$xc + 0.3}] 200.2
+        via_stack m2 m3 [expr {$xc - 0.5}] 195.3 [expr {$xc + 0.5}] 196.1
         rect m2 [expr {$xc - 0.18}] [expr {$feed_y + 0.38}] [expr {$xc + 0.18}] 205.2
         via_stack m2 m3 [expr {$xc - 0.5}] 204.4 [expr {$xc + 0.5}] 205.2
     }
