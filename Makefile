@@ -14,9 +14,9 @@ CELLS := $(KIT)/libs.ref/sg13g2_stdcell
 CELL_MODELS := $(CELLS)/verilog/sg13g2_udp.v $(CELLS)/verilog/sg13g2_stdcell.v
 RTL := rtl/gb_ctrl.sv
 
-.PHONY: all netlists rtl logic test crossings clean
+.PHONY: all netlists rtl layout logic test crossings clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # LEAF CELLS
 netlists: $(NETLISTS)
@@ -25,6 +25,24 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@mkdir -p $(BUILD)/xschem $(BUILD)/home/.xschem
 	$(XSCHEM) -o $(CURDIR)/$(BUILD)/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# DRAWN CORE
+# Magic leaves EXTBlock out over the rppd bodies, so it is added to the GDS afterwards.
+MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(BUILD)/layout/gb_core.gds $(BUILD)/layout/gb_core_merged.spice
+
+$(BUILD)/layout/gb_core.gds: $(wildcard layout/*.tcl) scripts/gds_extblock.py
+	@mkdir -p $(BUILD)/layout
+	rm -f $@
+	cd $(BUILD)/layout && $(MAGIC) $(CURDIR)/layout/gb_core.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+	@test -s $@ || { cat $(BUILD)/layout/magic.log; echo "Magic wrote no GDS"; exit 1; }
+	$(PYTHON) scripts/gds_extblock.py $@
+
+# Magic's own extraction, capacitance only, with the fingers of each device merged.
+$(BUILD)/layout/gb_core_merged.spice: $(BUILD)/layout/gb_core.gds scripts/extract_merged.tcl scripts/merged_netlist.py spice/gb_core.spice
+	cd $(BUILD)/layout && $(MAGIC) $(CURDIR)/scripts/extract_merged.tcl > extract.log 2>&1 || { cat extract.log; exit 1; }
+	$(PYTHON) scripts/merged_netlist.py $(BUILD)/layout/gb_core_merged.raw.spice spice/gb_core.spice $@
 
 # CONTROLLER
 # The RTL runs in ngspice through d_cosim; its kit-cell netlist runs at transistor level.

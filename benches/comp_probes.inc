@@ -3,6 +3,7 @@
 * The comp post step takes its device list from these names and fails on a device that
 * lacks any of its four terminals, so a net renamed in the circuit must be renamed here.
 * Bulk is the device's own bulk net (the chip's vss), not the bench ground.
+* The core is simulated from its extraction, whose inner nets are flat (xmain_xp).
 .control
 let lv_drv_m1_d = v(xpa.xdrv.xp)
 let lv_drv_m1_g = v(drv_gp)
@@ -21,35 +22,35 @@ let lv_drv_m4_g = v(xpa.vc_drv)
 let lv_drv_m4_s = v(xpa.xdrv.xn)
 let lv_drv_m4_b = v(vss)
 
-let lv_main_m1_d = v(xpa.xcore.xmain.xp)
+let lv_main_m1_d = v(xpa.xcore.xmain_xp)
 let lv_main_m1_g = v(main_gp)
 let lv_main_m1_s = v(xpa.src_main)
 let lv_main_m1_b = v(vss)
-let lv_main_m2_d = v(xpa.xcore.xmain.xn)
+let lv_main_m2_d = v(xpa.xcore.xmain_xn)
 let lv_main_m2_g = v(main_gn)
 let lv_main_m2_s = v(xpa.src_main)
 let lv_main_m2_b = v(vss)
 let hv_main_m3_d = v(main_dp)
-let hv_main_m3_g = v(xpa.xcore.xmain.cgp)
-let hv_main_m3_s = v(xpa.xcore.xmain.xp)
+let hv_main_m3_g = v(xpa.xcore.xmain_cgp)
+let hv_main_m3_s = v(xpa.xcore.xmain_xp)
 let hv_main_m3_b = v(vss)
 let hv_main_m4_d = v(main_dn)
-let hv_main_m4_g = v(xpa.xcore.xmain.cgn)
-let hv_main_m4_s = v(xpa.xcore.xmain.xn)
+let hv_main_m4_g = v(xpa.xcore.xmain_cgn)
+let hv_main_m4_s = v(xpa.xcore.xmain_xn)
 let hv_main_m4_b = v(vss)
 
-let hv_s1_m1_d = v(xpa.xcore.xs1.x)
-let hv_s1_m1_g = v(xpa.xcore.xs1.gate)
-let hv_s1_m1_s = v(xpa.xcore.xs1.y)
+let hv_s1_m1_d = v(xpa.xcore.xs1_x)
+let hv_s1_m1_g = v(xpa.xcore.xs1_gate)
+let hv_s1_m1_s = v(xpa.xcore.xs1_y)
 let hv_s1_m1_b = v(vss)
 
-let hv_s2_m1_d = v(xpa.xcore.xs2.x)
-let hv_s2_m1_g = v(xpa.xcore.xs2.gate1)
-let hv_s2_m1_s = v(xpa.xcore.xs2.mid)
+let hv_s2_m1_d = v(xpa.xcore.xs2_x)
+let hv_s2_m1_g = v(xpa.xcore.xs2_gate1)
+let hv_s2_m1_s = v(xpa.xcore.xs2_mid)
 let hv_s2_m1_b = v(vss)
-let hv_s2_m2_d = v(xpa.xcore.xs2.mid)
-let hv_s2_m2_g = v(xpa.xcore.xs2.gate2)
-let hv_s2_m2_s = v(xpa.xcore.xs2.y)
+let hv_s2_m2_d = v(xpa.xcore.xs2_mid)
+let hv_s2_m2_g = v(xpa.xcore.xs2_gate2)
+let hv_s2_m2_s = v(xpa.xcore.xs2_y)
 let hv_s2_m2_b = v(vss)
 
 * BIAS ON VDD_IO AND VC_MAIN

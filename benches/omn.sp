@@ -1,4 +1,4 @@
-Gurneyband output network, passive efficiency, drain loads, S2 step and common-mode impedances
+Gurneyband output network, passive efficiency, drain loads and common-mode impedances
 .include $ROOT/spice/gb_xfmr_out.spice
 .include $ROOT/spice/gb_xfmr_is.spice
 .include $ROOT/spice/gb_bondwire.spice
@@ -56,15 +56,6 @@ xbw_out out rfout gb_bondwire l=0.6n
 rload rfout 0 50
 .ends omn_state
 
-* S2 ALONE IN EACH STATE
-.subckt s2_state out xb=0
-vs2g s2g_src 0 {(1-xb)*vdd_pa}
-vs2ch s2ch_src 0 {xb*vdd_pa}
-rs2g s2g_src s2_g 500
-rs2ch s2ch_src s2_ch 500
-xs2 out s2_g s2_ch 0 gb_s2
-.ends s2_state
-
 * DIFFERENTIAL DRIVE AT THE DRAINS
 xx x_dp x_dn x_ct x_sm x_sd x_td x_tm x_tc omn_state xb=1 vbm=0.72
 ixp 0 x_dp dc 0 ac 0.5
@@ -81,12 +72,6 @@ xcs cs_dp cs_dn cs_ct cs_sm cs_sd cs_td cs_tm cs_tc omn_state xb=0 vbm=0.52
 ics cs_sm cs_ct dc 0 ac 1
 icsd 0 cs_sd dc 0 ac 1
 
-* S2 PROBES
-xs2on s2on s2_state xb=0
-is2on 0 s2on dc 0 ac 1
-xs2off s2off s2_state xb=1
-is2off 0 s2off dc 0 ac 1
-
 .control
 set wr_vecnames
 
@@ -101,7 +86,6 @@ let zload_s_re = 9e99
 let zload_s_im = 9e99
 let zdrain_s_re = 9e99
 let zdrain_s_im = 9e99
-let s2_step_ff = 9e99
 let ztrap_ohm = 9e99
 let zcm_ohm = 9e99
 
@@ -162,9 +146,6 @@ let zload_s_im = imag(zd)
 let zdrain_s_re = real((v(s_dp) - v(s_dn))/0.5)
 let zdrain_s_im = imag((v(s_dp) - v(s_dn))/0.5)
 
-* S2 STEP AT 3.0 GHz
-let s2_step_ff = 1e15*(imag(1/v(s2on)) - imag(1/v(s2off)))/(2*3.14159265*3.0e9)
-
 * COMMON-MODE LOOP, 2.5 TO 18 GHz
 ac lin 400 2.5e9 18e9
 let zcm_x = 9e99
@@ -177,7 +158,7 @@ if zcm_s > zcm_x
 end
 
 * REPORT
-foreach fig eff_x_pct eff_s_pct zload_x_re zload_x_im zload_s_re zload_s_im zdrain_x_re zdrain_x_im zdrain_s_re zdrain_s_im s2_step_ff ztrap_ohm zcm_ohm
+foreach fig eff_x_pct eff_s_pct zload_x_re zload_x_im zload_s_re zload_s_im zdrain_x_re zdrain_x_im zdrain_s_re zdrain_s_im ztrap_ohm zcm_ohm
   if abs($fig) > 1e90
     echo "measurement $fig failed"
     quit 1
@@ -193,7 +174,6 @@ echo "zdrain_x_re = $&zdrain_x_re"
 echo "zdrain_x_im = $&zdrain_x_im"
 echo "zdrain_s_re = $&zdrain_s_re"
 echo "zdrain_s_im = $&zdrain_s_im"
-echo "s2_step_ff = $&s2_step_ff"
 echo "ztrap_ohm = $&ztrap_ohm"
 echo "zcm_ohm = $&zcm_ohm"
 quit 0

@@ -56,10 +56,10 @@ meas tran hold_g_off avg v(xpa.xbias.hold_g) from=50n to=150n
 meas tran en_pa_off avg v(xpa.en_pa) from=50n to=150n
 meas tran en_pa_b_off avg v(xpa.en_pa_b) from=50n to=150n
 meas tran vb_main_off avg v(xpa.vb_main) from=50n to=150n
-meas tran cs_drain_off max v(xpa.xcore.xmain.xp) from=50n to=150n
+meas tran cs_drain_off max v(xpa.xcore.xmain_xp) from=50n to=150n
 meas tran vc_main_peak max v(xpa.vc_main) from=0 to=600n
 meas tran vc_main_peak_at max_at v(xpa.vc_main) from=0 to=600n
-meas tran cs_drain_peak max v(xpa.xcore.xmain.xp) from=0 to=600n
+meas tran cs_drain_peak max v(xpa.xcore.xmain_xp) from=0 to=600n
 let idd_off_ua = -1e6*idd_off
 let ipa_off_ua = -1e6*ipa_off
 let iio_off_ua = -1e6*iio_off

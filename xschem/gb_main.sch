@@ -34,10 +34,10 @@ C {lab_pin.sym} 820 -30 0 1 {name=l21 lab=dn}
 C {lab_pin.sym} 820 30 0 1 {name=l22 lab=xn}
 C {lab_pin.sym} 780 0 0 0 {name=l23 lab=cgn}
 C {lab_pin.sym} 820 0 0 1 {name=l24 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C1 model=cap_cmim w=16.1e-6 l=16.1e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=C1 model=cap_cmim w=14.7e-6 l=14.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 1 {name=l25 lab=dp}
 C {lab_pin.sym} 1000 30 0 1 {name=l26 lab=dn}
-T {0.39 pF, completes the primary tuning of the output network with the drain capacitance} 960 60 0 0 0.2 0.2 {}
+T {0.33 pF, completes the primary tuning of the output network with the drawn drain capacitance} 960 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 0 0 0 {name=C2 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 1 {name=l27 lab=vc_main}
 C {lab_pin.sym} 1200 30 0 1 {name=l28 lab=vss}
@@ -54,32 +54,14 @@ C {sg13g2_pr/rppd.sym} 1800 0 0 0 {name=R1 w=200e-6 l=0.65e-6 model=rppd spicepr
 C {lab_pin.sym} 1800 -30 0 1 {name=l33 lab=damp}
 C {lab_pin.sym} 1800 30 0 1 {name=l34 lab=src_main}
 T {1.2 ohm damps the loop with the bond wires} 1760 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=C4 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 2000 -30 0 1 {name=l35 lab=dp}
-C {lab_pin.sym} 2000 30 0 1 {name=l36 lab=vss}
-T {wire load, drain strap} 1960 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 0 0 0 {name=C5 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 2200 -30 0 1 {name=l37 lab=dn}
-C {lab_pin.sym} 2200 30 0 1 {name=l38 lab=vss}
-T {wire load, drain strap} 2160 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2400 0 0 0 {name=C6 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2400 -30 0 1 {name=l39 lab=xp}
-C {lab_pin.sym} 2400 30 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2600 0 0 0 {name=C7 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2600 -30 0 1 {name=l41 lab=xn}
-C {lab_pin.sym} 2600 30 0 1 {name=l42 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2800 0 0 0 {name=C8 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2800 0 0 0 {name=C8 model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2800 -30 0 1 {name=l43 lab=inp}
 C {lab_pin.sym} 2800 30 0 1 {name=l44 lab=inn}
-T {0.15 pF restores the gate capacitance that the interstage was tuned with, which puts its S mode back at 3 GHz} 2760 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3000 0 0 0 {name=R3 w=0.5e-6 l=0.65e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+T {55 fF trims the interstage's S mode to 3 GHz with the drawn gate fingers} 2760 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3000 0 0 0 {name=R3 w=5e-6 l=0.65e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 3000 -30 0 1 {name=l45 lab=vc_main}
 C {lab_pin.sym} 3000 30 0 1 {name=l46 lab=cgp}
-T {about 470 ohm to each common gate. The common mode of the gates sees the resistor and the differential mode sees C9, which took K of the common-mode two-port at ff_cold from 0.08 to 1.8 near 7.2 GHz.} 2960 140 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 3200 0 0 0 {name=R4 w=0.5e-6 l=0.65e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
+T {about 40 ohm from each common gate to the decoupled vc_main, in both modes. The fingers' own gate resistance is a fraction of an ohm, and without this the X chain's K falls to 0.69 at ff_cold near 6.8 GHz.} 2960 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3200 0 0 0 {name=R4 w=5e-6 l=0.65e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 3200 -30 0 1 {name=l47 lab=vc_main}
 C {lab_pin.sym} 3200 30 0 1 {name=l48 lab=cgn}
-C {sg13g2_pr/cap_cmim.sym} 3400 0 0 0 {name=C9 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 3400 -30 0 1 {name=l49 lab=cgp}
-C {lab_pin.sym} 3400 30 0 1 {name=l50 lab=cgn}
-T {differential decoupling of the common gates, 5 pF} 3360 60 0 0 0.2 0.2 {}

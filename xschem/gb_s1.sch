@@ -35,11 +35,3 @@ C {sg13g2_pr/rppd.sym} 1200 0 0 0 {name=R3 w=2e-6 l=4.4e-6 model=rppd spiceprefi
 C {lab_pin.sym} 1200 -30 0 1 {name=l18 lab=ch}
 C {lab_pin.sym} 1200 30 0 1 {name=l19 lab=y}
 T {channel bias, 600 ohm, 6 ns with the DC block} 1160 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1400 0 0 0 {name=C3 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1400 -30 0 1 {name=l20 lab=x}
-C {lab_pin.sym} 1400 30 0 1 {name=l21 lab=vss}
-T {wire load, strap to the drain} 1360 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 0 0 0 {name=C4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1600 -30 0 1 {name=l22 lab=y}
-C {lab_pin.sym} 1600 30 0 1 {name=l23 lab=vss}
-T {wire load, strap to the source} 1560 140 0 0 0.2 0.2 {}

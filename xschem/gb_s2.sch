@@ -8,14 +8,14 @@ C {iopin.sym} -200 -400 0 0 {name=p1 lab=out}
 C {ipin.sym} -200 -380 0 0 {name=p2 lab=g}
 C {ipin.sym} -200 -360 0 0 {name=p3 lab=ch}
 C {iopin.sym} -200 -340 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C1 model=cap_cmim w=17.5e-6 l=17.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 0 0 0 {name=C1 model=cap_cmim w=16.7e-6 l=16.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -30 0 1 {name=l5 lab=out}
 C {lab_pin.sym} 200 30 0 1 {name=l6 lab=vss}
-T {fixed part of C2, 0.46 pF, tunes the secondary at 8.5 GHz with the pad and the off stack} 160 100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C2 model=cap_cmim w=20.5e-6 l=20.5e-6 m=1 spiceprefix=X}
+T {fixed part of C2, 0.43 pF, tunes the secondary at 8.5 GHz with the pad and the off stack} 160 100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C2 model=cap_cmim w=22.8e-6 l=22.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 -30 0 1 {name=l7 lab=out}
 C {lab_pin.sym} 400 30 0 1 {name=l8 lab=x}
-T {switched part, 0.63 pF. With the stack about 0.59 pF on and 0.17 pF off at 3 GHz.} 360 140 0 0 0.2 0.2 {}
+T {switched part, 0.80 pF, so that the drawn stack's off capacitance leaves a step above 0.3 pF at the output pin at every corner} 360 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 600 0 0 0 {name=M1 l=0.45u w=1600u ng=160 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=x}
 C {lab_pin.sym} 620 30 0 1 {name=l10 lab=mid}
@@ -51,7 +51,3 @@ C {sg13g2_pr/rppd.sym} 2000 0 0 0 {name=R5 w=0.5e-6 l=1.6e-6 model=rppd spicepre
 C {lab_pin.sym} 2000 -30 0 1 {name=l27 lab=ch}
 C {lab_pin.sym} 2000 30 0 1 {name=l28 lab=y}
 T {channel bias, 1 kohm, 10 ns with the DC block} 1960 60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2200 0 0 0 {name=C4 model=cparasitic C=15f spiceprefix=X}
-C {lab_pin.sym} 2200 -30 0 1 {name=l29 lab=out}
-C {lab_pin.sym} 2200 30 0 1 {name=l30 lab=vss}
-T {wire load, feed to the pad} 2160 100 0 0 0.2 0.2 {}
