@@ -308,6 +308,59 @@ RF chain
   8.47 GHz at tt and 8.20 GHz at ff_cold_wcs, with bw_x at least 1.57 GHz at every
   locked corner (scratch copies of ac_x, then ac_x by signoff sim).
 
+Drawn core
+----------
+
+gb_core is drawn by layout/gb_core.tcl with the kit's Magic generators. From the
+bottom: the ct_pa trap, the main stage (the 30 pF bypass under the two interdigitated
+rows, C2 and C1 above them), with the src_main and src_drv traps beside its source
+pads, then S1 and the S2 stack. Metal3 vss rails and buses join the cells' ties. The
+figures below are from signoff sim, one bench at one corner, on the extracted core.
+
+- The kit limits one MIM device to 5625 um2 (MIM.g), so S1's two coupling capacitors
+  and S2's C3 are each drawn as two halves. TopMetal2 wider than 30 um fails Slt.c, so
+  the bypass plates are joined on TopMetal1.
+- Magic's via cuts broke the deck's endcap rules (V1.c1 to V4.c1, TV1.d) when a via
+  layer was painted over a whole box. Cuts are painted inside a margin (0.06 um, and
+  0.45 and 0.55 um for the top vias).
+- Magic writes rppd without EXTBlock, so LVS found no resistor. The layer is added over
+  every rppd body after the GDS is written (scripts/gds_extblock.py).
+- Magic's findlabel does not reopen a finished cell, so the core reads each cell's pin
+  boxes right after drawing it.
+- Merged fingers written as one device of ng fingers read far from the extraction with
+  one device a finger: S2's step 358 against 282 fF, gain_x at tt 18.8 against
+  21.7 dB. Alone, an sg13_hv device of 160 fingers with its gate through 5.7 kohm
+  showed 281 fF off and 622 fF on at 3 GHz, while 160 copies of one finger showed 453
+  and 902 fF. The kit's model takes an ng-finger device's gate resistance from its
+  whole width. The merged netlist therefore keeps M copies of one finger, which
+  matches the per-finger netlist (gain_x 21.68 against 21.67 dB, S2's step 284
+  against 282 fF). Copies share one mismatch draw sized for one finger, so the
+  mismatch rows read a wider spread (gain_x sigma 0.39 against 0.33 dB at tt).
+- The same effect means the schematic's main stage carried tens of ohms of model gate
+  resistance that the drawn fingers do not have. The first extracted core met
+  pae_s at tt (15.3 %, op1db_s 9.7 dBm), but K of the X chain fell to 0.69 at ff_cold
+  near 6.8 GHz. Gate damping was studied on scratch copies of the extraction: 4 to
+  64 ohm in series with each common gate gave K 0.70 to 1.37 at ff_cold. With C1 and C8
+  retuned (below) and no damping, K was 0.41, and twelve vss wires raised it only to
+  0.64. Cutting the drain to cascode-node coupling from 84 to 20 fF gave 0.73, and a
+  lower input resistor R2 cost 3 to 7 dB of S gain at ss_cold. With C9 removed, R3 and
+  R4 of about 25 ohm let the common mode reach K 0.55 near 16 GHz. C9 is removed and R3,
+  R4 (rppd 5 / 0.65 um, 48 ohm at tt) take each common gate to the decoupled vc_main in
+  both modes: K 1.24 at ff_cold. The gate then follows the drain through its
+  overlap capacitance, and pae_s at tt fell to 8.4 % (op1db_s 5.7 dBm).
+- The drawn drains moved the S-state drain load from 124 + j16 to 116 - j45 ohm at tt
+  (omn), and the interstage's S mode moved with the drawn gate fingers: gain_s fell
+  from 19.7 to 16.7 dB at tt. C1 went from 16.1 to 14.7 um and C8 from 10 to 6 um:
+  gain_s 18.1 dB at tt, 13.0 dB at ss_cold.
+- S2's drawn stack keeps more capacitance when off (wiring of x, mid and y to each
+  other, about 130 fF each), so its step at the output pin fell to 282 fF at tt
+  against 427 fF on the schematic. C2 went from 20.5 to 22.8 um and the fixed C1 from
+  17.5 to 16.7 um to hold the X tuning: the step is 329 fF at ff_hot, the least over
+  the corners (core bench, gb_core's configuration).
+- The probed inner nets now carry labels in the drawn cells and the core names its
+  instances as the schematic does, so the extraction calls them xmain_xp, xs1_gate and
+  so on, and comp_probes.inc uses those names.
+
 Controller and benches
 ----------------------
 

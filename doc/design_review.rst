@@ -7,7 +7,7 @@ data. A second reading of the plan later added three cases (W1 to W3). The first
 chain was then read as at a design review, with studies of the main stage alone
 (R12 to R19), and two reviews of the revised plan followed (P1 to P6 for a pumped
 common-gate bias, V1 to V4 for the bias from vdd_io). C1 came from the chain at
-the corners. The table keeps every fault that held, its severity, the fix and the
+the corners, and C2 to C4 from the extracted core. The table keeps every fault that held, its severity, the fix and the
 bench, row or test that covers it. Severity is *blocking* where a row of the specification fails without
 the fix, *margin* where a row keeps passing but loses margin or a figure is
 misread, and *hidden* where a fault would escape the benches.
@@ -115,8 +115,10 @@ misread, and *hidden* where a fault would escape the benches.
        transients put the whole run at 200 to 360 CPU minutes.
      - blocking
      - Each bench's length, step and device count are set in the plan. The
-       comp benches run one short transient a level, and the extracted core
-       may be signed off with parallel fingers merged.
+       comp benches run one short transient a level. The drawn core is
+       simulated from Magic's extraction with the fingers of each device
+       merged into one device of M copies (with one device a finger, ac_x and
+       its samples took 3.7 minutes against 0.4).
      - CI run time, and each bench's CPU time in the README
    * - W1
      - The sequencer may raise band and en on the same edge. S1's channel then
@@ -193,7 +195,8 @@ misread, and *hidden* where a fault would escape the benches.
      - C2's switched part is at least 0.3 pF and several times the stack's off
        capacitance, the stack is sized for a branch Q above 20, and the output
        network was solved again.
-     - omn (switched capacitance, efficiency in each state), comp_s (pae_s)
+     - core row s2_step on the extracted core alone (at least 0.3 pF at every
+       corner), omn (efficiency in each state), comp_s (pae_s)
    * - R16
      - The main stage ran 25 % below its replica, whose finger, source
        degeneration and drain voltage all differed from the stage's.
@@ -300,7 +303,7 @@ misread, and *hidden* where a fault would escape the benches.
        27 minutes on eight cores before the extracted core.
      - margin
      - Faults are aimed at short benches and the sum holds them (about 225 CPU
-       minutes).
+       minutes). The layout fault reruns only gb_core's LVS.
      - CI run time
    * - C1
      - With the driver widened for gain at ss, the chip's ground resonates
@@ -309,6 +312,34 @@ misread, and *hidden* where a fault would escape the benches.
      - blocking
      - Eight vss wires, which move the resonance up and damp it (K 1.36).
      - stab_x at every corner (k_x)
+   * - C2
+     - The kit's MOS model takes the gate resistance of an ng-finger device
+       from its whole width, so the schematic's main stage carried tens of
+       ohms of gate resistance that its drawn fingers do not have. On the
+       extracted core K of the X chain fell to 0.69 at ff_cold near 6.8 GHz.
+     - blocking
+     - C9 removed and R3, R4 (48 ohm) take each common gate to the
+       decoupled vc_main in both modes (K 1.24 at ff_cold). The merged
+       extraction keeps M copies of one finger, which match the netlist of
+       one device a finger. S-band PAE fell, and the row stays open.
+     - stab_x at every corner (k_x), comp_s (pae_s)
+   * - C3
+     - The drawn drains, gates and switch stack added capacitance: the S-state
+       drain load moved from 124 + j16 to 116 - j45 ohm at tt, gain_s fell
+       from 19.7 to 16.7 dB, and S2's step at the output pin fell from 427 to
+       282 fF.
+     - blocking
+     - C1 14.7 um, C8 6 um, S2's C2 22.8 um and its fixed C1 16.7 um (step
+       329 to 433 fF over the corners).
+     - ac_s, ac_x at every corner, core row s2_step
+   * - C4
+     - Benches probed inner nets by their schematic names, which the extracted
+       netlist lacks, so comp_s and comp_x stopped.
+     - hidden
+     - The drawn cells label the probed nets and the core names its instances
+       as the schematic does, so they extract as xmain_xp and so on, and the
+       probes use those names.
+     - comp_s, comp_x at every corner
 
 The reviewers found sound: quiescent power (58 mW in S, 77 mW in X), the PAE
 arithmetic, the wake-up sum, S1's on-resistance and its off-state bias under full

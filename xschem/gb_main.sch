@@ -61,7 +61,7 @@ T {55 fF trims the interstage's S mode to 3 GHz with the drawn gate fingers} 276
 C {sg13g2_pr/rppd.sym} 3000 0 0 0 {name=R3 w=5e-6 l=0.65e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 3000 -30 0 1 {name=l45 lab=vc_main}
 C {lab_pin.sym} 3000 30 0 1 {name=l46 lab=cgp}
-T {about 40 ohm from each common gate to the decoupled vc_main, in both modes. The fingers' own gate resistance is a fraction of an ohm, and without this the X chain's K falls to 0.69 at ff_cold near 6.8 GHz.} 2960 140 0 0 0.2 0.2 {}
+T {48 ohm from each common gate to the decoupled vc_main, in both modes. The drawn fingers in parallel carry little gate resistance, and without this the X chain's K falls to 0.69 at ff_cold near 6.8 GHz.} 2960 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3200 0 0 0 {name=R4 w=5e-6 l=0.65e-6 model=rppd spiceprefix=X b=0 m=1 body=vss}
 C {lab_pin.sym} 3200 -30 0 1 {name=l47 lab=vc_main}
 C {lab_pin.sym} 3200 30 0 1 {name=l48 lab=cgn}
