@@ -356,6 +356,28 @@ proc draw_gb_main {} {
     pin vc_main m3 0 203.8 3.0 205.8
 }
 
+# SWITCH ROW
+# Two sg13_hv devices of nf 10 um fingers side by side. Even stripes drop to the bus
+# below the row and odd ones rise to the bus above it, on Metal2 over their bus end only.
+proc switch_row {left_name right_name left_x right_x y nf low_bus high_bus} {
+    foreach name [list $left_name $right_name] x [list $left_x $right_x] {
+        device $name sg13_hv_nmos $x $y w 10 l 0.45 nf $nf \
+            viasrc 0 viadrn 0 viagate 0 conn_gates 1 topc 1 botc 0
+    }
+    foreach origin [list $left_x $right_x] {
+        for {set k 0} {$k <= $nf} {incr k} {
+            set xs [expr {$origin + 0.15 + 0.83 * $k}]
+            if {$k % 2 == 0} {
+                via_stack m1 m2 [expr {$xs - 0.17}] [expr {$y + 0.25}] [expr {$xs + 0.17}] [expr {$y + 3.25}]
+                rect m2 [expr {$xs - 0.17}] [expr {$low_bus + 1.0}] [expr {$xs + 0.17}] [expr {$y + 0.25}]
+            } else {
+                via_stack m1 m2 [expr {$xs - 0.17}] [expr {$y + 7.11}] [expr {$xs + 0.17}] [expr {$y + 10.11}]
+                rect m2 [expr {$xs - 0.17}] [expr {$y + 10.11}] [expr {$xs + 0.17}] [expr {$high_bus + 1.0}]
+            }
+        }
+    }
+}
+
 # SWITCH S1
 proc draw_gb_s1 {} {
     load gb_s1
@@ -385,28 +407,11 @@ proc draw_gb_s1 {} {
 
     # SWITCH ROWS
     # Even stripes are x and odd ones y in both devices, so every row mirrors x onto y.
-    # Metal2 covers only the bus end of each stripe to keep the x-y wiring capacitance down.
     for {set r 0} {$r < $rows} {incr r} {
         set yd [expr {$y0 + $r * $pitch}]
-        device s1_m1_l$r sg13_hv_nmos $left_dev $yd w 10 l 0.45 nf $nf \
-            viasrc 0 viadrn 0 viagate 0 conn_gates 1 topc 1 botc 0
-        device s1_m1_r$r sg13_hv_nmos $right_dev $yd w 10 l 0.45 nf $nf \
-            viasrc 0 viadrn 0 viagate 0 conn_gates 1 topc 1 botc 0
-
         set x_bus [expr {$yd - 2.6}]
         set y_bus [expr {$yd + 11.4}]
-        foreach origin [list $left_dev $right_dev] {
-            for {set k 0} {$k <= $nf} {incr k} {
-                set xs [expr {$origin + 0.15 + 0.83 * $k}]
-                if {$k % 2 == 0} {
-                    via_stack m1 m2 [expr {$xs - 0.17}] [expr {$yd + 0.25}] [expr {$xs + 0.17}] [expr {$yd + 3.25}]
-                    rect m2 [expr {$xs - 0.17}] [expr {$x_bus + 1.0}] [expr {$xs + 0.17}] [expr {$yd + 0.25}]
-                } else {
-                    via_stack m1 m2 [expr {$xs - 0.17}] [expr {$yd + 7.11}] [expr {$xs + 0.17}] [expr {$yd + 10.11}]
-                    rect m2 [expr {$xs - 0.17}] [expr {$yd + 10.11}] [expr {$xs + 0.17}] [expr {$y_bus + 1.0}]
-                }
-            }
-        }
+        switch_row s1_m1_l$r s1_m1_r$r $left_dev $right_dev $yd $nf $x_bus $y_bus
 
         # x and y buses, Metal3 broken at the gate trunk
         rect m2 [expr {$cx - $trunk_out}] $x_bus $array_r [expr {$x_bus + 2.0}]
@@ -530,25 +535,9 @@ proc draw_gb_s2 {} {
     # and odd ones (mid) up to the shared bus above the row.
     for {set r 0} {$r < $rows} {incr r} {
         set yd [expr {$y0 + $r * $pitch}]
-        device s2_m1_$r sg13_hv_nmos $left_dev $yd w 10 l 0.45 nf $nf \
-            viasrc 0 viadrn 0 viagate 0 conn_gates 1 topc 1 botc 0
-        device s2_m2_$r sg13_hv_nmos $right_dev $yd w 10 l 0.45 nf $nf \
-            viasrc 0 viadrn 0 viagate 0 conn_gates 1 topc 1 botc 0
-
         set low_bus [expr {$yd - 2.6}]
         set mid_bus [expr {$yd + 11.4}]
-        foreach origin [list $left_dev $right_dev] {
-            for {set k 0} {$k <= $nf} {incr k} {
-                set xs [expr {$origin + 0.15 + 0.83 * $k}]
-                if {$k % 2 == 0} {
-                    via_stack m1 m2 [expr {$xs - 0.17}] [expr {$yd + 0.25}] [expr {$xs + 0.17}] [expr {$yd + 3.25}]
-                    rect m2 [expr {$xs - 0.17}] [expr {$low_bus + 1.0}] [expr {$xs + 0.17}] [expr {$yd + 0.25}]
-                } else {
-                    via_stack m1 m2 [expr {$xs - 0.17}] [expr {$yd + 7.11}] [expr {$xs + 0.17}] [expr {$yd + 10.11}]
-                    rect m2 [expr {$xs - 0.17}] [expr {$yd + 10.11}] [expr {$xs + 0.17}] [expr {$mid_bus + 1.0}]
-                }
-            }
-        }
+        switch_row s2_m1_$r s2_m2_$r $left_dev $right_dev $yd $nf $low_bus $mid_bus
 
         # x and y buses below, mid bus above on Metal2 to Metal4
         via_stack m2 m3 [expr {$cx - $trunk_out}] $low_bus [expr {$cx - $gap / 2}] [expr {$low_bus + 2.0}]

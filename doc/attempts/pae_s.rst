@@ -2,9 +2,11 @@ pae_s: S-band PAE at 1-dB compression
 =====================================
 
 The row asks for at least 15 % at every corner, on the DC power of all three rails.
-The best figure so far is 13.5 % at tt, from a scratch copy of comp_s in the fourth
-attempt below whose S gain missed its row at ss_hot. The design as it stands gives
-12.1 % at tt (comp_s, signoff sim at tt, schematic).
+The best figure so far is 15.3 % at tt, from the first extraction of the drawn core,
+which failed k_x at ff_cold (below). Before the layout, the best was 13.5 % at tt,
+from a scratch copy of comp_s in the fourth attempt below whose S gain missed its row
+at ss_hot, and the schematic as it stood gave 12.1 %. The design as it stands gives
+8.4 % at tt (comp_s, signoff sim at tt, extracted core).
 
 Analysis
 --------
@@ -78,6 +80,20 @@ Attempts
    gain and costs about half a point of PAE, and the driver and bias draw about
    15 mW that the main stage's 6 mW of output cannot carry to 15 %. The figures at
    ss_hot and ff_cold are in the results table of the README.
+
+On the drawn core
+-----------------
+
+These are not attempts at the row, but they move its figure. The first extraction of
+the drawn core met the row at tt: 15.3 % at 9.7 dBm (comp_s by signoff sim on Magic's
+extraction), because the drawn fingers carry far less gate resistance than the
+schematic's many-finger devices did in the kit's model. That core failed k_x at ff_cold
+(0.69), and the damping that holds it, 48 ohm from each common gate to vc_main with C9
+removed, lets the gate follow the drain at 3 GHz: 8.4 % at 5.7 dBm at tt, 9.2 % at
+ss_hot and 7.8 % at ff_cold (comp_s by signoff sim, extracted). A damping that acts in
+the X state only, such as a capacitor across the common gates that a switch connects in
+S, would give the S band back its undamped gate. The design notes (Drawn core) give the
+study.
 
 Next
 ----
