@@ -11,12 +11,15 @@ vio vdd_io 0 {vdd_io}
 * Wake in S just after the clock edge at 10 ns, then a band change to X while enabled just
 * after the edge at 90 ns. Each state is read over one whole clock cycle.
 * The clock edges take 300 ps, because with 100 ps edges at this charge tolerance the time
-* step collapsed on clk at ss with best-case passives.
+* step collapsed on clk at ss with best-case passives. The clock pin also carries 100 fF
+* for its pad; without it the step collapsed on clk in one mismatch sample at tt with the
+* extracted core.
 vclk clk_src 0 pulse(0 {vdd} 0 300p 300p 4.7n 10n)
 vrst rst_src 0 pwl(0 0 5n 0 5.1n {vdd})
 ven en_src 0 pwl(0 0 10.2n 0 10.3n {vdd})
 vband band_src 0 pwl(0 0 90.2n 0 90.3n {vdd})
 rclk clk_src clk 50
+cclk clk 0 100f
 rrst rst_src rst_n 50
 ren en_src en 50
 rband band_src band 50

@@ -357,6 +357,10 @@ figures below are from signoff sim, one bench at one corner, on the extracted co
   against 427 fF on the schematic. C2 went from 20.5 to 22.8 um and the fixed C1 from
   17.5 to 16.7 um to hold the X tuning: the step is 329 fF at ff_hot, the least over
   the corners (core bench, gb_core's configuration).
+- At the X compression point of the extracted core the driver's drain to bulk reaches
+  1.52 V at ff_cold and ss_cold, over the project's 1.5 V goal for sg13_lv (comp_x
+  in the CI run). The retuned interstage lets the driver swing further before the
+  main stage compresses. It is recorded as open and was not mended.
 - The probed inner nets now carry labels in the drawn cells and the core names its
   instances as the schematic does, so the extraction calls them xmain_xp, xs1_gate and
   so on, and comp_probes.inc uses those names.

@@ -1,9 +1,10 @@
 op1db_x: output 1-dB compression at 8.5 GHz
 =============================================
 
-The row asks for at least 9 dBm at every corner. The best figure so far is
--1.6 dBm at tt (comp_x, signoff sim at tt, schematic, the fourth attempt below),
-about 11 dB short. The row carries out_of_reach in the locked limits, and stays
+The row asks for at least 9 dBm at every corner. With the drawn core the chain gives
+0.6 dBm at tt, 2.9 dBm at ff_cold and -2.2 dBm at ss_hot (the CI's signoff run,
+extracted core), about 8 dB short at tt. Before the layout the best was -1.6 dBm at
+tt (comp_x, signoff sim at tt, schematic, the fourth attempt below). The row carries out_of_reach in the locked limits, and stays
 printed.
 
 Analysis
@@ -51,6 +52,14 @@ Attempts
    at the 50 ohm port is 5.5 dBm at tt, so the chain still loses about 7 dB to the
    driver and interstage, and to an output network whose X efficiency fell to 40 %
    once the inner turn was coupled at k 0.3 for the S load.
+
+On the drawn core
+-----------------
+
+The drawn fingers carry far less gate resistance than the schematic's many-finger
+devices did in the kit's model, and the retune after extraction (design notes, Drawn
+core) raised the X compression point by about 1.5 dB at tt. This was not an attempt
+at the row.
 
 Next
 ----
