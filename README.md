@@ -34,50 +34,59 @@ held at vdd_pa by a switch that is on by default, and nothing on vdd_io conducts
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/gurneyband.toml BENCH --corner C
---samples 0` on the schematic (transistors with junction areas computed by the models,
-estimated wire loads, lumped passives), one bench at one corner, on the design as
-committed. No layout is drawn yet, so no figure is extracted. Each cell is the worst
-value of the row at that corner. The CPU column is one run at tt, with five runs sharing
-eight cores.
+Every figure below comes from the `.ci/run` of commit bccaefd on a clean clone (`signoff
+run signoff/gurneyband.toml`; the whole `.ci/run` took 1829 s on eight cores). The drawn core is
+simulated from its extraction: Magic's, capacitance only, with the fingers of each device
+merged into one device of M copies. The other blocks are schematics (transistors with
+junction areas computed by the models, estimated wire loads, lumped passives). Each cell
+is the worst value of the row at that corner. The time column is one run at tt in that
+sign-off, with eight runs sharing eight cores.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Bench | CPU a run at tt |
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Bench | Time a run at tt |
 |---|---|---|---|---|---|---|---|---|
-| gain_s | at least 12 dB | 19.7 | 15.9 | 15.1 | 23.0 | 23.1 | ac_s | 0.1 min |
-| gain_x | at least 12 dB | 19.4 | 15.5 | 17.3 | 17.5 | 20.7 | ac_x | 0.1 min |
-| bw_s | at least 0.6 GHz | 0.69 | 0.73 | 0.72 | 0.67 | 0.65 | ac_s | |
-| bw_x | at least 1.2 GHz | 2.37 | 1.88 | 1.57 | 6.24 | 4.43 | ac_x | |
-| op1db_x (out of reach) | at least 9 dBm | **-1.0** | **-3.2** | **-1.2** | **-4.1** | **1.0** | comp_x | 7.4 min |
-| pae_s | at least 15 % | **12.1** | **11.6** | 18.2 | **7.5** | **11.5** | comp_s | 2.8 min |
-| op1db_s (stretch) | at least 14 dBm | 7.7 | 7.3 | 9.8 | 6.5 | 7.8 | comp_s | |
-| pae_x (stretch) | at least 8 % | 0.8 | 0.6 | 1.2 | 0.3 | 1.2 | comp_x | |
-| wake_s | at most 100 ns | 67.6 | 78.0 | 62.9 | 73.0 | 62.9 | wake_s | 1.3 min |
-| wake_x | at most 100 ns | 37.9 | 46.1 | 40.3 | 37.0 | 32.8 | wake_x | 2.2 min |
-| ipd (ff_hot only) | at most 20 uA | | | | 5.3 | | pd | 1.0 min (ff_hot) |
-| pdc_q (tt only) | at most 130 mW | 95.5 | | | | | quiescent | 1.0 min |
-| startup | at most 50 ns | 3.2 | 6.3 | 5.2 | 3.9 | 4.0 | startup | 0.3 min |
-| k_s | at least 1 | 2.89 | 2.89 | 2.97 | 2.48 | 2.52 | stab_s | 0.2 min |
-| delta_s | at most 1 | 0.819 | 0.814 | 0.813 | 0.824 | 0.829 | stab_s | |
-| k_x | at least 1 | 2.08 | 2.55 | 2.49 | 2.00 | 1.58 | stab_x | 0.2 min |
-| delta_x | at most 1 | 0.819 | 0.812 | 0.809 | 0.831 | 0.831 | stab_x | |
-| function_tt, function | at least 12 dB | 19.1 | 15.1 | 15.0 | 17.1 | 20.4 | chain | 8.8 min |
+| gain_s | at least 12 dB | 18.1 | 13.7 | 13.0 | 21.9 | 22.2 | ac_s | under 0.5 min |
+| gain_x | at least 12 dB | 18.6 | 13.9 | 15.2 | 18.2 | 20.8 | ac_x | under 0.5 min |
+| bw_s | at least 0.6 GHz | 0.78 | 0.89 | 0.89 | 0.71 | 0.67 | ac_s | |
+| bw_x | at least 1.2 GHz | 2.57 | 2.22 | 2.00 | 6.20 | 6.20 | ac_x | |
+| op1db_x (out of reach) | at least 9 dBm | **0.6** | **-2.2** | **0.3** | **-2.1** | **2.9** | comp_x | 8.6 min |
+| pae_s | at least 15 % | **8.8** | **9.1** | **13.2** | **6.3** | **8.0** | comp_s | 4.1 min |
+| op1db_s (stretch) | at least 14 dBm | 6.0 | 6.4 | 8.3 | 5.6 | 5.8 | comp_s | |
+| pae_x (stretch) | at least 8 % | 1.2 | 0.7 | 1.6 | 0.4 | 1.7 | comp_x | |
+| wake_s | at most 100 ns | 69.8 | 82.4 | 66.2 | 74.7 | 63.7 | wake_s | 1.7 min |
+| wake_x | at most 100 ns | 37.4 | 46.6 | 40.3 | 36.7 | 32.5 | wake_x | 3.4 min |
+| ipd (ff_hot only) | at most 20 uA | | | | 4.97 | | pd | 1.7 min (ff_hot) |
+| pdc_q (tt only) | at most 130 mW | 95.5 | | | | | quiescent | 1.3 min |
+| startup | at most 50 ns | 3.2 | 6.4 | 5.2 | 3.8 | 4.0 | startup | 0.5 min |
+| k_s | at least 1 | 2.81 | 2.72 | 2.70 | 2.45 | 2.29 | stab_s | under 0.5 min |
+| delta_s | at most 1 | 0.818 | 0.813 | 0.812 | 0.827 | 0.831 | stab_s | |
+| k_x | at least 1 | 1.67 | 2.14 | 2.02 | 1.52 | 1.24 | stab_x | under 0.5 min |
+| delta_x | at most 1 | 0.827 | 0.813 | 0.813 | 0.840 | 0.841 | stab_x | |
+| function_tt, function | at least 12 dB | 18.0 | 13.5 | 13.0 | 17.8 | 20.5 | chain | 13.4 min |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | | logic | under 0.1 min |
-| gain_x_mismatch (16 samples at tt) | at least 12 dB | 19.03 to 19.79 | | | | | ac_x | 1.0 min for 17 runs |
-| pdc_q_mismatch (16 samples at tt) | at most 130 mW | 89.2 to 99.8 | | | | | quiescent | 1.0 min a sample |
+| gain_x_mismatch (16 samples at tt) | at least 12 dB | 18.16 to 19.01 | | | | | ac_x | |
+| pdc_q_mismatch (16 samples at tt) | at most 130 mW | 86.0 to 100.1 | | | | | quiescent | 1.4 min a sample |
 
 Figures in bold miss their row and stand in signoff/pending with their reasons. The rows
-model_op1db_x, flow_setup, flow_hold and flow_route have no bench yet. gain_x over the
-16 mismatch samples spreads from 19.03 to 19.79 dB with a standard deviation of 0.22 dB
-(signoff sim ac_x at tt with its samples). Quiescent power over the same 16 samples
-spreads from 89.2 to 99.8 mW in X and from 29.0 to 33.2 mW in S (the `.ci/run` of this
-design, whose nominal figures match the table). quiescent runs 17 times in the sign-off
-(tt and 16 mismatch samples).
+model_op1db_x, flow_setup, flow_hold and flow_route have no bench yet. Over the 16
+mismatch samples quiescent power spreads from 86.0 to 100.1 mW in X and from 28.0 to
+32.8 mW in S. The extraction's copies of one finger share one mismatch draw sized for
+one finger, so the mismatch rows read a wider spread than the drawn devices would (gain_x
+sigma 0.39 dB against 0.33 dB with one device a finger, at tt).
+
+The drawn core changed the chain. The drawn fingers carry far less gate resistance than
+the schematic's many-finger devices did in the kit's model, so the first extraction
+gained 2 dB in X and met pae_s at tt (15.3 %), but K of the X chain fell to 0.69 at
+ff_cold. The common gates are now damped by 48 ohm to the decoupled vc_main, which holds
+K at 1.24 and costs S-band PAE, and C1, C8 and S2's capacitors were retuned for the drawn
+parasitics (design notes, Drawn core). The design is tuned on its extraction, and its
+schematic alone no longer meets the rows (bw_x reads zero, and K in S is negative at the
+fast corners with the model's gate resistance).
 
 The transient benches use the trapezoidal rule with a capped step (1/28 of an 8.5 GHz
 period in comp_x, 1/30 in chain, 1/25 of a 3 GHz period in comp_s), because Gear
 integration damped the tuned networks and read the X gain up to 2 dB low. They still
-read the X gain about 0.2 dB low at the slow corners, where 8.5 GHz lies on the upper skirt of the response (design notes,
-Controller and benches).
+read the X gain about 0.2 dB low at the slow corners, where 8.5 GHz lies on the upper
+skirt of the response (design notes, Controller and benches).
 
 Device peaks up to each state's compression point, against the project's goals of 1.5 V
 across any pair of sg13_lv terminals and 3.6 V for sg13_hv (comp_s and comp_x). signoff's
@@ -87,39 +96,39 @@ comp_stress.csv after the sign-off:
 
 | Peak | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| sg13_lv, S state | 1.29 | 1.28 | 1.38 | 1.27 | 1.31 |
-| sg13_lv, X state | 1.42 | 1.38 | 1.46 | 1.33 | 1.498 |
-| sg13_hv, S state | 2.37 | 2.20 | 2.39 | 2.56 | 2.58 |
-| sg13_hv, X state | 2.34 | 2.16 | 2.14 | 2.53 | 2.54 |
+| sg13_lv, S state | 1.25 | 1.29 | 1.36 | 1.25 | 1.26 |
+| sg13_lv, X state | 1.44 | 1.40 | **1.52** | 1.34 | **1.52** |
+| sg13_hv, S state | 2.37 | 2.31 | 2.52 | 2.56 | 2.57 |
+| sg13_hv, X state | 2.34 | 2.18 | 2.31 | 2.53 | 2.54 |
 
-Every sg13_lv peak is a driver drain to bulk. In X at ff_cold it stays 2 mV inside
-1.5 V, so extraction must be checked against it. The sg13_hv peak is the drain to bulk
-of the sink under the vdd_io feed's mirror diode (that drain sits about 1 V under
-vdd_io), except in S at the slow corners, where it is the main stage's common gate,
-gate to bulk.
+Every sg13_lv peak is a driver drain to bulk. In X at ss_cold and ff_cold it passes the
+1.5 V goal by 17 and 23 mV at the compression point, which stays open. The sg13_hv peak is
+the drain to bulk of the sink under the vdd_io feed's mirror diode, except at the slow
+corners, where it is the main stage's common gate, gate to bulk.
 
-Other figures from the same runs:
+Other figures from the same run, and from `signoff sim` of omn at each corner on the same
+design (omn has no row) and of gb_core's own configuration for S2's step:
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
 | vc_main, peak over the wake (V) | 1.83 | 1.92 | 2.00 | 1.71 | 1.75 | wake_s |
-| vc_main at the end of fc, S (V) | 1.82 | 1.88 | 1.93 | 1.70 | 1.74 | wake_s |
-| Main current at rest, both sides, S / X (mA) | 9.6 / 42.0 | 7.8 / 36.5 | 5.9 / 26.8 | 13.8 / 59.3 | 11.3 / 46.5 | comp_s, comp_x |
-| Output network efficiency, S / X (%) | 64.1 / 44.6 | 63.1 / 39.1 | 64.3 / 41.0 | 63.4 / 47.7 | 64.2 / 49.1 | omn |
-| Drain load, S (ohm) | 125 + j8 | 113 - j3 | 111 - j1 | 141 + j23 | 135 + j26 | omn |
-| S2's switched capacitance (fF) | 427 | 479 | 481 | 374 | 375 | omn |
-| Worst trap impedance at 8.5 GHz, 10 % on C and wire (ohm) | 2.88 | 3.67 | 3.67 | 4.51 | 4.51 | omn |
-| Worst common-mode loop, 2.5 to 18 GHz (ohm) | 2.55 | 2.42 | 2.53 | 2.64 | 2.74 | omn |
+| vc_main at the end of fc, S (V) | 1.82 | 1.87 | 1.93 | 1.70 | 1.74 | wake_s |
+| Main current at rest, both sides, S / X (mA) | 9.5 / 42.1 | 7.7 / 36.5 | 5.8 / 26.9 | 13.7 / 59.4 | 11.2 / 46.6 | comp_s, comp_x |
+| Output network efficiency, S / X (%) | 62.7 / 36.9 | 61.2 / 30.7 | 62.6 / 33.0 | 62.4 / 40.6 | 63.2 / 42.5 | omn |
+| Drain load, S (ohm) | 120 - j37 | 104 - j37 | 102 - j32 | 145 - j39 | 143 - j32 | omn |
+| S2's switched capacitance at the output pin (fF) | 381 | 424 | 433 | 329 | 334 | core |
+| Worst trap impedance at 8.5 GHz, 10 % on C and wire (ohm) | 2.77 | 3.85 | 3.84 | 4.28 | 4.28 | omn |
+| Worst common-mode loop, 2.5 to 18 GHz (ohm) | 2.49 | 2.37 | 2.49 | 2.55 | 2.66 | omn |
 
 At tt the quiescent power is 31.4 mW in S and 95.5 mW in X, of which vdd_io carries
-0.47 mA (1.6 mW). In power-down at ff_hot vdd_io draws 0.59 uA of the 5.3 uA. The
+0.47 mA (1.6 mW). In power-down at ff_hot vdd_io draws 0.60 uA of the 4.97 uA. The
 trap exceeds its 3 ohm budget at the corners with 10 % on both its capacitor and its
 wire, which the budget allows for but no row holds.
 
 The X-band compression row is out of reach on this kit (the design review, R12), and
-S-band PAE misses 15 % everywhere but ss_cold. The main stage compresses at its cascode
-knee near 7.7 dBm, while the driver and bias draw about 17 mW that the main stage's
-output cannot carry to 15 %. The attempts are recorded in doc/attempts.
+S-band PAE misses 15 % at every corner. The common gate's damping lets its gate follow
+the drain at 3 GHz, and the driver and bias draw about 17 mW that the main stage's output
+cannot carry to 15 %. The attempts are recorded in doc/attempts.
 
 ### Crossings
 
@@ -128,7 +137,8 @@ specification's ranges (slow and cold at high supply, fast and hot at low supply
 slow and fast MOS each with the other end's passives), and with vdd absent while vdd_pa
 and vdd_io are up. `make crossings` runs them (about 50 CPU minutes, 25 minutes with two
 simulations at once), and the crossing record in doc/ keeps every figure. On the design
-as committed all 62 runs pass every row they print. The least margins there are gain_x
+as it stood before the layout, on the schematic, all 62 runs passed every row they
+print. They have not been run again with the extracted core. The least margins there are gain_x
 of 14.1 dB (ss_hot_bcs), bw_s of 0.608 GHz (ff_cold_wcs) and wake_s of 84.5 ns
 (ss_hot_bcs). The first run failed five runs (bw_x at the fast crossings with
 worst-case passives, pd and quiescent at two slow crossings, and pd with vdd absent),
