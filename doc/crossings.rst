@@ -12,7 +12,9 @@ computed by the models, estimated wire loads, lumped passives). They were made b
 ``make crossings`` on the schematic at commit a3f9926, which runs ``signoff sim
 crossings/gurneyband.toml BENCH --corner C --samples 0`` for every pair and keeps
 each log and build/crossings/summary.txt. signoff judged every row, and every
-row was met.
+row was met. They were not run again after gb_core was drawn: the chain is now
+simulated with the extracted core and the retuned main stage and S2, and ``make
+crossings`` would run it that way, but no figure here comes from that design.
 
 Crossings
 ---------
