@@ -35,7 +35,8 @@ held at vdd_pa by a switch that is on by default, and nothing on vdd_io conducts
 ## Results
 
 Every figure below comes from the `.ci/run` of commit bccaefd on a clean clone (`signoff
-run signoff/gurneyband.toml`; the whole `.ci/run` took 1829 s on eight cores). The drawn core is
+run signoff/gurneyband.toml`; the whole `.ci/run` took 1829 s on eight cores, and a later
+run of the same circuits, at commit 8a3d443, gave the same figures in 1691 s). The drawn core is
 simulated from its extraction: Magic's, capacitance only, with the fingers of each device
 merged into one device of M copies. The other blocks are schematics (transistors with
 junction areas computed by the models, estimated wire loads, lumped passives). Each cell
