@@ -35,6 +35,13 @@ proc net_label {name layer x1 y1 x2 y2} {
     label $name FreeSans 0.2 0 0 0 c $layer
 }
 
+# Substrate tie with Metal1 over its whole length.
+proc tie {x1 y1 x2 y2 {diff psubdiff} {contact psubdiffcont} {inset 0.2}} {
+    rect $diff $x1 $y1 $x2 $y2
+    rect $contact [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    rect m1 $x1 $y1 $x2 $y2
+}
+
 # Places a kit device with its lower-left corner at (x, y).
 proc device {name generator x y args} {
     box $x $y $x $y
@@ -79,13 +86,6 @@ proc main_unit_first_track {i} {
 # A rppd placed by its centre; the generator places by its fixed box.
 proc main_resistor {name xc yc half_x half_y args} {
     device $name rppd [expr {$xc - $half_x}] [expr {$yc - $half_y}] {*}$args bar 0
-}
-
-# Substrate tie with Metal1 over its whole length.
-proc main_tie {x1 y1 x2 y2} {
-    rect psubdiff $x1 $y1 $x2 $y2
-    rect psubdiffcont [expr {$x1 + 0.2}] [expr {$y1 + 0.2}] [expr {$x2 - 0.2}] [expr {$y2 - 0.2}]
-    rect m1 $x1 $y1 $x2 $y2
 }
 
 # Via1 or Via2 column on a narrow finger stripe, with the endcap along the stripe.
@@ -173,10 +173,10 @@ proc draw_gb_main {} {
     via_stack m2 m3 68.3 174.5 69.5 175.3
 
     # SUBSTRATE TIES
-    main_tie 10.0 171.5 160.0 172.5
-    main_tie 10.0 198.1 160.0 199.1
-    main_tie 10.0 171.5 11.2 199.1
-    main_tie 158.8 171.5 160.0 199.1
+    tie 10.0 171.5 160.0 172.5
+    tie 10.0 198.1 160.0 199.1
+    tie 10.0 171.5 11.2 199.1
+    tie 158.8 171.5 160.0 199.1
     foreach x1 {9.5 156.5} {
         set x2 [expr {$x1 + 4.0}]
         rect m3 $x1 0 $x2 172.5
@@ -446,10 +446,7 @@ proc draw_gb_s1 {} {
     }
 
     foreach box $taps {
-        lassign $box x1 y1 x2 y2
-        rect psd $x1 $y1 $x2 $y2
-        rect psc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
-        rect m1 $x1 $y1 $x2 $y2
+        tie {*}$box psd psc 0.07
     }
 
     # COUPLING CAPS AND TRUNKS
@@ -568,10 +565,7 @@ proc draw_gb_s2 {} {
     lappend taps [list [expr {$cx + 36.55}] [expr {$y0 - 3.0}] [expr {$cx + 37.15}] $tap_top]
     lappend taps [list [expr {$cx - 41.4}] 1.2 [expr {$cx + 41.4}] 1.8]
     foreach box $taps {
-        lassign $box x1 y1 x2 y2
-        rect psd $x1 $y1 $x2 $y2
-        rect psc [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
-        rect m1 $x1 $y1 $x2 $y2
+        tie {*}$box psd psc 0.07
     }
 
     # the tie columns run under C3, whose lower plate is vss as well
