@@ -22,6 +22,13 @@ def unmerge(line):
     return line + " pre_layout=0"
 
 
+# An instance line's nodes and model: the words before its first parameter.
+def instance(words):
+    params = [i for i, word in enumerate(words) if "=" in word]
+    model = (params[0] if params else len(words)) - 1
+    return words[1:model], model
+
+
 def node(name):
     return re.sub(r"[^A-Za-z0-9_]", "_", name)
 
@@ -32,9 +39,8 @@ def clean(line):
     if words[0][0].upper() in "CR":
         return " ".join([words[0], node(words[1]), node(words[2])] + words[3:])
     if words[0][0].upper() == "X":
-        params = [i for i, word in enumerate(words) if "=" in word]
-        model = (params[0] if params else len(words)) - 1
-        return " ".join([words[0]] + [node(word) for word in words[1:model]] + words[model:])
+        nodes, model = instance(words)
+        return " ".join([words[0]] + [node(word) for word in nodes] + words[model:])
     return line
 
 
@@ -47,9 +53,7 @@ def floating(lines, ports):
         if not words or words[0][0].upper() not in "XCR":
             continue
         if words[0][0].upper() == "X":
-            params = [i for i, word in enumerate(words) if "=" in word]
-            model = (params[0] if params else len(words)) - 1
-            nodes = words[1:model]
+            nodes, model = instance(words)
             if words[model] == "cap_cmim":
                 touched.update(nodes)
             else:
