@@ -166,7 +166,8 @@ simulate (the `extracted` key in signoff/gurneyband.toml). signoff holds that ne
 the schematic and to its own extraction's capacitance. signoff/gb_core.toml signs the core
 off alone: zero DRC errors in the kit's KLayout deck, the LVS match, S2's switched
 capacitance at the output pin (at least 0.3 pF at every corner, 329 fF at ff_hot at
-worst) and a planted layout fault. The picture is written by scripts/layout_png.py from
+worst on signoff's own extraction in the `.ci/run` of commit bccaefd) and a planted
+layout fault. The picture is written by scripts/layout_png.py from
 the GDS.
 
 ## Pins
