@@ -3,6 +3,13 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 PYTHON ?= python3
 BUILD := build
 
+# KIT
+ifeq ($(wildcard $(KIT)/libs.tech/ngspice/models),)
+ifneq ($(filter-out clean test,$(or $(MAKECMDGOALS),all)),)
+$(error PDK_ROOT is $(PDK_ROOT), but $(KIT)/libs.tech/ngspice/models does not exist. Set PDK_ROOT to the folder that holds ihp-sg13g2)
+endif
+endif
+
 LEAVES := gb_bias gb_driver gb_main gb_s1 gb_s2 gb_trap gb_swdrv
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
@@ -14,7 +21,7 @@ CELLS := $(KIT)/libs.ref/sg13g2_stdcell
 CELL_MODELS := $(CELLS)/verilog/sg13g2_udp.v $(CELLS)/verilog/sg13g2_stdcell.v
 RTL := rtl/gb_ctrl.sv
 
-.PHONY: all netlists rtl layout logic test crossings clean
+.PHONY: all netlists rtl layout logic flow test crossings clean
 
 all: netlists rtl layout
 
@@ -70,6 +77,10 @@ $(BUILD)/rtl/gb_ctrl_tb.vvp: tb/gb_ctrl_tb.sv $(RTL)
 
 logic: $(BUILD)/rtl/gb_ctrl_tb.vvp
 	vvp -n $<
+
+# The kit's stock OpenROAD flow, in build/flow, with timing at the slow and fast corners.
+flow:
+	$(PYTHON) scripts/flow/run.py
 
 test:
 	$(PYTHON) -m pytest -q tests

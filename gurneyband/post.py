@@ -95,6 +95,17 @@ def stab(arguments, out):
     for name in ["k_min", "delta_max", "k_chain", "k_cm_driver", "k_cm_main", "delta_chain", "delta_cm_driver", "delta_cm_main", "k_min_ghz"]:
         out(name, result[name])
 
+    with open(base / "stab_curve.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        parts = list(result["curves"])
+        writer.writerow(["frequency_ghz", *(f"{kind}_{part}" for part in parts for kind in ("k", "delta"))])
+        for index, hertz in enumerate(frequency):
+            numbers = [hertz / 1e9]
+            for part in parts:
+                k, delta = result["curves"][part]
+                numbers += [k[index], delta[index]]
+            writer.writerow([f"{value:.6g}" for value in numbers])
+
 
 def comp(arguments, out):
     base = folder()
@@ -114,33 +125,42 @@ def comp(arguments, out):
     if abs(time[-1] - last) > 1e-3 * arguments.window:
         raise MeasurementError(f"the record ends at {time[-1]:g} s, the last window at {last:g} s")
 
+    # the deck sets its tone below f0 so that its fixed trapezoidal step shows the circuit f0
+    warp = np.pi / arguments.points
+    tone = arguments.f0 * warp / np.tan(warp)
+
     power = rail_power(vectors)
     levels = []
+    drifts = []
     for number in range(arguments.count):
         end = arguments.first + number * arguments.spacing
-        start, stop, count = spectrum.whole_periods(end - arguments.window, end, arguments.f0, align="stop")
-        period = 1 / arguments.f0
-        opening = abs(spectrum.phasor(time, vectors["vs"], arguments.f0, start, start + period))
-        closing = abs(spectrum.phasor(time, vectors["vs"], arguments.f0, stop - period, stop))
-        if count < 2 or abs(closing - opening) > 0.01 * max(opening, closing):
+        start, stop, count = spectrum.whole_periods(end - arguments.window, end, tone, align="stop")
+        period = 1 / tone
+        opening = spectrum.phasor(time, vectors["vs"], tone, start, start + period)
+        closing = spectrum.phasor(time, vectors["vs"], tone, stop - period, stop)
+        if count < 2 or abs(abs(closing) - abs(opening)) > 0.01 * max(abs(opening), abs(closing)):
             raise MeasurementError(f"the source changes inside the window of level {number + 1}")
+        if abs(np.angle(closing / opening)) > 0.01:
+            raise MeasurementError(f"the source is not at {tone:.6g} Hz in the window of level {number + 1}")
         main_amps = spectrum.mean(time, probes["imain"], start, stop)
         if main_amps <= 0:
             raise MeasurementError(f"the main stage draws {main_amps:g} A at level {number + 1}")
 
-        # the same span just before the window must read the same, or the hold was too short
-        output = abs(spectrum.phasor(time, vectors["vout"], arguments.f0, start, stop))
-        earlier = abs(spectrum.phasor(time, vectors["vout"], arguments.f0, 2 * start - stop, start))
-        moved_db = abs(20 * np.log10(output / earlier)) if output > 0 and earlier > 0 else np.inf
-        moved_amps = abs(main_amps - spectrum.mean(time, probes["imain"], 2 * start - stop, start))
-        if moved_db > arguments.settled_db or moved_amps > 0.01 * main_amps:
+        # a slope over the span before the window's end, so a slow bias shows as an error
+        output = abs(spectrum.phasor(time, vectors["vout"], tone, start, stop))
+        span = stop - arguments.span
+        pieces = int(round(arguments.span / arguments.window))
+        gain_drift = settling.drift(time, vectors["vout"], span, stop, pieces, tone) * arguments.window
+        current_drift = settling.drift(time, probes["imain"], span, stop, pieces) * arguments.window / main_amps
+        drifts.append((gain_drift, current_drift))
+        if abs(gain_drift) > arguments.drift_db or abs(current_drift) > arguments.drift_current:
             raise MeasurementError(
-                f"level {number + 1} is still settling: {moved_db:.3f} dB and {1e3 * moved_amps:.3f} mA"
-                " between its window and the one before"
+                f"level {number + 1} is still settling: {gain_drift:+.4f} dB and {100 * current_drift:+.3f} %"
+                f" of main current per {1e9 * arguments.window:g} ns over the last {1e9 * arguments.span:g} ns"
             )
         levels.append(
             compression.Level(
-                source_volts=abs(spectrum.phasor(time, vectors["vs"], arguments.f0, start, stop)),
+                source_volts=abs(spectrum.phasor(time, vectors["vs"], tone, start, stop)),
                 output_volts=output,
                 dc_watts=spectrum.mean(time, power, start, stop),
                 peaks=stress.peaks(time, terminals, start, stop),
@@ -151,6 +171,24 @@ def comp(arguments, out):
     result = compression.compression_point(levels)
     for name in ["op1db_dbm", "pae_pct", "ip1db_dbm", "gain_ss_db", "psat_dbm"]:
         out(name, result[name])
+
+    # the small-signal reference is the first level, which must agree with AC of the same deck
+    reference_path = base / "comp_ac.txt"
+    reference = wrdata.scale(wrdata.read(reference_path, ["frequency", "gain"], minimum_rows=1), "frequency", reference_path)
+    if not np.iscomplexobj(reference["gain"]):
+        raise MeasurementError("comp_ac.txt: gain is not complex")
+    if not np.isclose(reference["frequency"][0], arguments.f0, rtol=1e-6):
+        raise MeasurementError(f"comp_ac.txt is at {reference['frequency'][0]:g} Hz, not {arguments.f0:g} Hz")
+    gain_ac_db = 20 * np.log10(abs(reference["gain"][0]))
+    first_vs_ac_db = levels[0].gain_db - gain_ac_db
+    out("gain_ac_db", gain_ac_db)
+    out("first_vs_ac_db", first_vs_ac_db)
+    if abs(first_vs_ac_db) > arguments.reference_db:
+        raise MeasurementError(
+            f"the first level reads {first_vs_ac_db:+.3f} dB against AC, more than {arguments.reference_db:g} dB"
+        )
+    out("gain_drift_db", max(abs(gain) for gain, _ in drifts))
+    out("current_drift_pct", 100 * max(abs(current) for _, current in drifts))
     worst = {kind: stress.worst_to_compression(levels, kind) for kind in stress.KINDS}
     out("lv_peak_v", worst["lv"].volts)
     out("hv_peak_v", worst["hv"].volts)
@@ -247,7 +285,11 @@ def parser():
     command.add_argument("--spacing", type=float, required=True, help="time from one level's window to the next, s")
     command.add_argument("--count", type=int, required=True)
     command.add_argument("--window", type=float, default=2e-9)
-    command.add_argument("--settled-db", type=float, default=0.05)
+    command.add_argument("--points", type=int, required=True, help="trapezoidal steps a period of the tone")
+    command.add_argument("--span", type=float, default=8e-9, help="span before each window's end over which drift is fitted, s")
+    command.add_argument("--drift-db", type=float, default=0.01, help="largest gain drift per window length, dB")
+    command.add_argument("--drift-current", type=float, default=0.0025, help="largest main-current drift per window length, share")
+    command.add_argument("--reference-db", type=float, default=0.05, help="largest difference of the first level from AC, dB")
     command.set_defaults(run=comp)
 
     command = kinds.add_parser("wake")

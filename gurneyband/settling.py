@@ -1,6 +1,6 @@
 import numpy as np
 
-from .spectrum import envelope, mean
+from .spectrum import envelope, mean, phasor, whole_periods
 from .wrdata import MeasurementError
 
 
@@ -102,3 +102,29 @@ def startup_times(time, reference, enable, ramp_end, ramp_final, wake_after, wak
         raise MeasurementError("the reference was already settled at the wake edge, so power-down did not stop it")
     wake = last_excursion(time, reference, final, edge, wake_final[1], tolerance) - edge
     return ramp, wake
+
+
+def drift(time, values, start, stop, pieces, frequency=None):
+    """Least-squares slope over equal pieces of [start, stop], per second.
+
+    With a frequency, each piece holds whole periods and gives the tone's level in dB;
+    without one, each piece gives the mean value.
+    """
+    if pieces < 3:
+        raise MeasurementError(f"{pieces} pieces cannot show a slope, at least 3 needed")
+    length = (stop - start) / pieces
+    centres, readings = [], []
+    for number in range(pieces):
+        piece_start = start + number * length
+        piece_stop = piece_start + length
+        if frequency is None:
+            readings.append(mean(time, values, piece_start, piece_stop))
+        else:
+            piece_start, piece_stop, _ = whole_periods(piece_start, piece_stop, frequency, align="stop")
+            amplitude = abs(phasor(time, values, frequency, piece_start, piece_stop))
+            if amplitude <= 0:
+                raise MeasurementError(f"no tone between {piece_start:g} and {piece_stop:g} s")
+            readings.append(20 * np.log10(amplitude))
+        centres.append(0.5 * (piece_start + piece_stop))
+    slope, _ = np.polyfit(np.array(centres), np.array(readings), 1)
+    return slope

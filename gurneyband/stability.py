@@ -42,13 +42,14 @@ def figures(frequency, z):
         "k_cm_driver": common_mode_two_port(frequency, z, DRIVER),
         "k_cm_main": common_mode_two_port(frequency, z, MAIN),
     }
-    result = {}
+    result = {"curves": {}}
     least_k = np.inf
     greatest_delta = 0.0
     for name, s in two_ports.items():
         k, delta = rollett(s)
         if not np.all(np.isfinite(k)) or not np.all(np.isfinite(delta)):
             raise MeasurementError(f"{name}: K or |delta| is not finite")
+        result["curves"][name.replace("k_", "", 1)] = (k, delta)
         result[name] = k.min()
         result[name.replace("k_", "delta_", 1)] = delta.max()
         if k.min() < least_k:

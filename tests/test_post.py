@@ -38,7 +38,10 @@ def write_ac(folder):
     write_wrdata(folder / "ac.txt", "frequency", frequency, {"gain": gain})
 
 
-COMP_FIRST, COMP_SPACING = 6e-9, 6e-9
+COMP_FIRST, COMP_SPACING = 10e-9, 10e-9
+COMP_POINTS = 28
+# the tone a deck with 28 trapezoidal steps a period sets so that its circuit sees 8.5 GHz
+COMP_TONE = 8.5e9 * (np.pi / COMP_POINTS) / np.tan(np.pi / COMP_POINTS)
 
 
 def comp_terminals(time, level, phase, devices):
@@ -71,10 +74,9 @@ def comp_terminals(time, level, phase, devices):
     return vectors
 
 
-def write_comp(folder, rows, devices=("drv_m1", "main_m1"), imain_sign=1, settling_time=1e-9):
+def write_comp(folder, rows, devices=("drv_m1", "main_m1"), imain_sign=1, settling_time=1e-9, drift_db=0.0, ac_offset_db=0.0, ac_frequency=8.5e9, frequency=COMP_TONE):
     """One record stepped through the levels: (available input dBm, output dBm, DC mW) with a second harmonic
     and supply ripple, COMP_SPACING apart, each read in the 2 ns before its step"""
-    frequency = 8.5e9
     stop = COMP_FIRST + (len(rows) - 1) * COMP_SPACING
     time = uneven_time(stop, int(stop * frequency * 30), seed=len(rows))
     level = np.clip(np.ceil((time - COMP_FIRST) / COMP_SPACING), 0, len(rows) - 1).astype(int)
@@ -94,6 +96,9 @@ def write_comp(folder, rows, devices=("drv_m1", "main_m1"), imain_sign=1, settli
     since_step = (time - COMP_FIRST) % COMP_SPACING
     settling = (since_step > 0.1e-9) & (since_step < settling_time) & (time > COMP_FIRST)
     output = np.where(settling, 0.9, 1.0) * output
+    # a level that still drifts by drift_db per 2 ns reaches its table value at its window's end
+    ahead = np.where(time > COMP_FIRST, since_step - COMP_SPACING, 0.0)
+    output = output * 10 ** (drift_db / 2e-9 * ahead / 20)
     write_wrdata(
         folder / "comp.txt",
         "time",
@@ -111,10 +116,13 @@ def write_comp(folder, rows, devices=("drv_m1", "main_m1"), imain_sign=1, settli
     )
     imain = imain_sign * (20e-3 + 2e-3 * level) * (1 + 0.5 * np.cos(2 * phase)) + np.where(settling, 0.1, 0.0)
     write_wrdata(folder / "comp_terminals.txt", "time", time, {"imain": imain, **comp_terminals(time, level, phase, devices)})
+    # AC of the same deck, the first level's gain offset by ac_offset_db
+    gain_db = table[0, 1] - table[0, 0] + ac_offset_db
+    write_wrdata(folder / "comp_ac.txt", "frequency", np.array([ac_frequency]), {"gain": np.array([10 ** (gain_db / 20) * np.exp(-0.7j)])})
 
 
 def comp_argv(rows):
-    return ["comp", "8.5e9", "--first", f"{COMP_FIRST:g}", "--spacing", f"{COMP_SPACING:g}", "--count", str(len(rows))]
+    return ["comp", "8.5e9", "--points", str(COMP_POINTS), "--first", f"{COMP_FIRST:g}", "--spacing", f"{COMP_SPACING:g}", "--count", str(len(rows))]
 
 
 def write_wake(folder):
@@ -217,6 +225,52 @@ def test_comp(signoff_dir, capsys, devices):
     assert [row[9] for row in rows[1:]] == ["main_m3 gs"] * 4 + ["s1_m1 dg"] * 2
 
 
+def test_comp_prints_its_reference_against_ac(signoff_dir, capsys):
+    write_comp(signoff_dir, COMP_ROWS, ac_offset_db=0.03)
+    values = figures(capsys, *comp_argv(COMP_ROWS))
+    assert values["gain_ac_db"] == [pytest.approx(20.03, abs=0.01)]
+    assert values["first_vs_ac_db"] == [pytest.approx(-0.03, abs=0.01)]
+    assert values["gain_drift_db"][0] < 0.002
+
+
+@pytest.mark.parametrize("offset", [0.08, -0.08])
+def test_comp_first_level_away_from_ac_fails(signoff_dir, capsys, offset):
+    write_comp(signoff_dir, COMP_ROWS, ac_offset_db=offset)
+    assert post.main(comp_argv(COMP_ROWS)) == 1
+    assert "against AC" in capsys.readouterr().err
+
+
+def test_comp_tone_not_set_below_f0_fails(signoff_dir, capsys):
+    write_comp(signoff_dir, COMP_ROWS, frequency=8.5e9)
+    assert post.main(comp_argv(COMP_ROWS)) == 1
+    assert "source is not at" in capsys.readouterr().err
+
+
+def test_comp_reference_at_another_frequency_fails(signoff_dir, capsys):
+    write_comp(signoff_dir, COMP_ROWS, ac_frequency=3.0e9)
+    assert post.main(comp_argv(COMP_ROWS)) == 1
+    assert "comp_ac.txt is at" in capsys.readouterr().err
+
+
+def test_comp_without_its_reference_fails(signoff_dir, capsys):
+    write_comp(signoff_dir, COMP_ROWS)
+    (signoff_dir / "comp_ac.txt").unlink()
+    assert post.main(comp_argv(COMP_ROWS)) == 1
+    assert "comp_ac.txt" in capsys.readouterr().err
+
+
+# 0.02 dB per 2 ns is the drift that read op1db_s 0.5 dB high; half of it still passes
+@pytest.mark.parametrize("drift, settled", [(0.02, False), (-0.02, False), (0.005, True)])
+def test_comp_slow_drift(signoff_dir, capsys, drift, settled):
+    write_comp(signoff_dir, COMP_ROWS, drift_db=drift)
+    if settled:
+        values = figures(capsys, *comp_argv(COMP_ROWS))
+        assert values["gain_drift_db"] == [pytest.approx(abs(drift), rel=0.05)]
+    else:
+        assert post.main(comp_argv(COMP_ROWS)) == 1
+        assert "level 2 is still settling" in capsys.readouterr().err
+
+
 def test_comp_without_compression_fails(signoff_dir, capsys):
     write_comp(signoff_dir, COMP_ROWS[:3])
     assert post.main(comp_argv(COMP_ROWS[:3])) == 1
@@ -232,7 +286,7 @@ def test_comp_level_still_settling_fails(signoff_dir, capsys):
 @pytest.mark.parametrize("first, count", [(COMP_FIRST - 1e-9, 6), (COMP_FIRST, 5), (COMP_FIRST, 7)])
 def test_comp_windows_that_miss_the_levels_fail(signoff_dir, capsys, first, count):
     write_comp(signoff_dir, COMP_ROWS)
-    argv = ["comp", "8.5e9", "--first", f"{first:g}", "--spacing", f"{COMP_SPACING:g}", "--count", str(count)]
+    argv = ["comp", "8.5e9", "--points", str(COMP_POINTS), "--first", f"{first:g}", "--spacing", f"{COMP_SPACING:g}", "--count", str(count)]
     assert post.main(argv) == 1
     error = capsys.readouterr().err
     assert "source changes" in error or "record ends" in error
