@@ -21,7 +21,7 @@ CELLS := $(KIT)/libs.ref/sg13g2_stdcell
 CELL_MODELS := $(CELLS)/verilog/sg13g2_udp.v $(CELLS)/verilog/sg13g2_stdcell.v
 RTL := rtl/gb_ctrl.sv
 
-.PHONY: all netlists rtl layout logic flow test crossings clean
+.PHONY: all netlists rtl layout logic flow test datasheet crossings clean
 
 all: netlists rtl layout
 
@@ -84,6 +84,12 @@ flow:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# DATASHEET
+# Written from a finished `signoff run signoff/gurneyband.toml`; RUN names that run in the text.
+RUN ?= the signoff run in build/signoff/gurneyband
+datasheet:
+	$(PYTHON) scripts/datasheet.py --run $(BUILD)/signoff/gurneyband --label "$(RUN)"
 
 clean:
 	rm -rf $(BUILD)

@@ -430,6 +430,37 @@ Controller and benches
   main current is 7.2 mA against 7.6 mA with a static tone at ss_hot, and the gain
   still rises by about 0.02 dB every 2 ns (signoff sim comp_s, and scratch copies of
   ac_s with a static tone at 50 points).
+- Compression was therefore taken against a gain that had not settled, and the check
+  that compared each window with the 2 ns before it could not see 0.02 dB per 2 ns.
+  The comp benches now hold the awake state with static controls, as ac_s and ac_x do,
+  and start their transient from the operating point that an AC line of the same deck
+  linearises. The wake is left to wake_s, wake_x and chain. The post step fits the
+  gain and the main current over the 8 ns before each window's end in four pieces and
+  fails a level that drifts by more than 0.01 dB or 0.25 % of its current per 2 ns.
+  It prints the first level's gain against the AC line and fails beyond 0.05 dB.
+- The first X level then read 0.15 dB below AC at tt, the frequency shift of the
+  trapezoidal step again. The tone is now set to f0 (pi/N)/tan(pi/N) for N steps a
+  period, which that step shows the circuit as f0. At tt, comp_x still read 0.043 dB
+  low at -30 dBm, because the X state is already compressed there (ip1db at
+  -16.9 dBm), so the first level is -40 dBm in both benches. The step is fixed at h
+  on all but 86 of 37971 points of comp_x at tt.
+
+  The table gives the first level against AC, the largest drift of any level, and the
+  compression point and PAE before (the .ci/run of commit bccaefd) and after
+  (signoff sim, one bench at one corner, extracted core).
+
+  =======  =======  ============  ============  ==============  ==============  =========
+  Bench    Corner   First vs AC   Gain drift    OP1dB before    OP1dB after     CPU after
+                    (dB)          (dB / 2 ns)   / PAE (dBm, %)  / PAE (dBm, %)
+  =======  =======  ============  ============  ==============  ==============  =========
+  comp_s   tt       -0.004        0.0027        6.03 / 8.78     5.41 / 7.97     2.5 min
+  comp_s   ss_hot   +0.0004 [1]_  0.0027        6.40 / 9.14     5.55 / 8.10
+  comp_x   tt       -0.0035       0.0004        0.55 / 1.17     0.53 / 1.15     2.9 min
+  comp_x   ss_hot   -0.0026       0.0006        -2.25 / 0.70    -2.40 / 0.68
+  comp_x   ff_cold  -0.0014       0.0002        2.86 / 1.71     2.85 / 1.71
+  =======  =======  ============  ============  ==============  ==============  =========
+
+  .. [1] first level at -30 dBm, where S is compressed by about 0.015 dB.
 
 - In power-down, band passes to xband without a register. During reset that path set
   xband whenever band was high, so it is gated by the synchronised reset.

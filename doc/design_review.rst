@@ -7,7 +7,8 @@ data. A second reading of the plan later added three cases (W1 to W3). The first
 chain was then read as at a design review, with studies of the main stage alone
 (R12 to R19), and two reviews of the revised plan followed (P1 to P6 for a pumped
 common-gate bias, V1 to V4 for the bias from vdd_io). C1 came from the chain at
-the corners, and C2 to C4 from the extracted core. The table keeps every fault that held, its severity, the fix and the
+the corners, C2 to C4 from the extracted core, and D1 to D12 and E1 to E5 from the review of the
+drawn core and of the plan's revisions after it. The table keeps every fault that held, its severity, the fix and the
 bench, row or test that covers it. Severity is *blocking* where a row of the specification fails without
 the fix, *margin* where a row keeps passing but loses margin or a figure is
 misread, and *hidden* where a fault would escape the benches.
@@ -340,6 +341,146 @@ misread, and *hidden* where a fault would escape the benches.
        as the schematic does, so they extract as xmain_xp and so on, and the
        probes use those names.
      - comp_s, comp_x at every corner
+
+   * - D1
+     - The 48 ohm from each common gate to vc_main that holds K of the X chain
+       at ff_cold lets the gates follow the drains at 3 GHz: comp_s at tt
+       compresses softly from -16 dBm input and pae_s falls to 8.8 %.
+     - blocking
+     - Damping by band: a switch S3 ties the two common gates in S and is open
+       in X. Not built yet, so pae_s stays open.
+     - still open (signoff/pending: pae_s); comp_s at every corner, stab_x at
+       ff_cold once S3 is built
+   * - D2
+     - In S the driver and bias draw about 18 mW at rest against the main
+       stage's 14 mW, and the S gain spreads from 13.0 to 22.2 dB over the
+       corners, so ff_hot has the worst PAE (6.3 %).
+     - blocking
+     - A PAE budget by rail, block and corner against the allowance of E2
+       before any current moves, S3 for the 1-dB point, the overhead cut where
+       the budget shows it. Not done yet.
+     - still open (signoff/pending: pae_s); comp_s and ac_s at every corner
+   * - D3
+     - Compression was taken against a first level that read 0.16 dB (tt) and
+       0.39 dB (ss_hot) below ac_s, because the bias had not settled after the
+       wake, and the settling check could not see 0.02 dB per 2 ns.
+     - margin
+     - The comp benches start from the operating point with static controls,
+       compare their first level with an AC line of the same deck (within
+       0.05 dB, printed as first_vs_ac_db), set the tone so that the
+       trapezoidal step shows the circuit f0, and fail a level that drifts by
+       more than 0.01 dB or 0.25 % of its main current per 2 ns over 8 ns.
+       op1db_s at tt fell from 6.03 to 5.41 dBm and pae_s from 8.78 to 7.97 %.
+     - comp_s and comp_x at every corner (first_vs_ac_db, gain_drift_db),
+       tests/test_post.py
+   * - D4
+     - The wake benches read their final gain over the last 20 ns of a 180 ns
+       record under Gear, while the S envelope still rises 0.04 dB across it:
+       wake_s reads about 4 ns optimistic at ss_hot.
+     - margin
+     - Trapezoidal rule, a record 200 ns or more past en and a final window
+       that must be still. Not done yet.
+     - still open (the wake benches with a settled final window, in
+       signoff/pending); wake_s and wake_x at every corner
+   * - D5
+     - wake_s starts 0.25 ns after the reset synchroniser releases, so it never
+       starts from a settled X state.
+     - margin
+     - en and band move five switch time constants or more after reset
+       release, and the bench prints xband before the edge. Not done yet.
+     - still open (signoff/pending); wake_s at every corner
+   * - D6
+     - A band change while asleep leaves 42.6 uA flowing at ff_hot 55 to
+       105 ns after the change, because S2's channel nodes charge through
+       7.8 kohm into 2 to 3 pF (16 to 23 ns).
+     - hidden
+     - Switch time constants of 10 ns or less, and a pd case that changes band
+       while asleep with its window 100 ns after the change. Not done yet.
+     - still open (signoff/pending); pd at ff_hot, both cases
+   * - D7
+     - With the schematic, bw_x reads 0 at every corner and k_s -3.35 at
+       ff_cold, because an ng-finger instance of the kit's sg13_hv model does
+       not divide its gate resistance among its fingers.
+     - margin
+     - The core's schematic draws its devices as the layout does (one finger
+       an instance, with m). Not done yet.
+     - still open (signoff/pending); ac_x, ac_s, stab_s and stab_x at tt with
+       --schematic
+   * - D8
+     - The merged extraction instantiates each half as M copies of one finger,
+       which share one mismatch draw sized for one finger, so each half's
+       sigma is about 7.7 times the chip's.
+     - margin
+     - None in CI time. The README and the datasheet say that the mismatch
+       spread is pessimistic.
+     - gain_x_mismatch and pdc_q_mismatch, read as bounds
+   * - D9
+     - The locked out_of_reach entries were prose, and signoff reads them as
+       paths of record files.
+     - blocking
+     - The lock names doc/attempts/op1db_x/\*.rst, and each attempt has a
+       record file of its own (also for pae_s).
+     - the spec check, which marks op1db_x unmet and recorded out of reach
+   * - D10
+     - The device-peak goals named bench figures, which the goals check never
+       measures.
+     - hidden
+     - The peaks are the configuration's own rows lv_peak_s, hv_peak_s,
+       lv_peak_x and hv_peak_x (1.5 V for sg13_lv, 3.6 V for sg13_hv).
+     - comp_s and comp_x at every corner (the four rows)
+   * - D11
+     - The sign-off starts runs in the order of the locked rows, so the chain's
+       runs started after about ten minutes and ended the run.
+     - margin
+     - The locked rows stand longest bench first.
+     - the CI run's time
+   * - D12
+     - Every crossing run predates the drawn core and its retune.
+     - margin
+     - make crossings again on the final design, with the extracted core. Not
+       done yet.
+     - still open (signoff/pending); the crossing record
+   * - E1
+     - AC-coupled S3 capacitors of 10 pF or more would raise vc_main's
+       capacitance from about 7 to 27 pF, take the wake step at ss_cold to
+       59 ns, and dump charge into vc_main at every band change.
+     - blocking
+     - S3 sits directly between the gates, with no coupling capacitors, its
+       gate switched between 0 V and vdd_io. Not built yet.
+     - still open (S3, signoff/pending); wake_s, wake_x at every corner, the
+       crossing record
+   * - E2
+     - At the undamped stage's efficiency, 15 % allows driver, bias and vdd_io
+       at most 2.1 times (Pout - Pin), and an overdrive bias loses 1 to 2.3 dB
+       of main gm at ss_hot.
+     - blocking
+     - Constant gm stays, the budget table is written first, S3 raises the
+       1-dB point, and a corner that cannot meet the allowance is recorded.
+       Not done yet.
+     - still open (signoff/pending: pae_s); comp_s and ac_s at every corner,
+       the attempt records for pae_s
+   * - E3
+     - S3's on resistance needs 0.4 to 0.5 mm to hold the gates at AC ground,
+       while its off capacitance cuts the X-state damping at 16 GHz from 48 to
+       33 ohm at 0.5 mm.
+     - margin
+     - On resistance and off capacitance targets first, a large gate resistor,
+       and stab_x and comp_s on a scratch extraction before drawing. Not done
+       yet.
+     - still open (S3, signoff/pending); stab_x at every corner, comp_s
+   * - E4
+     - Longer wake records, the model and the flow would take CI past its aim.
+     - margin
+     - The model bench stays within about 8 CPU minutes, the flow within 10,
+       the second circuit fault is aimed at a short bench, and the whole run
+       stays under about 180 CPU minutes.
+     - the CI run's time
+   * - E5
+     - Wired to S1's signals, S3 would close in X and open in S, which gives
+       back the undamped X core and keeps pae_s low.
+     - blocking
+     - S3 has drivers of its own, closed in S. Not built yet.
+     - still open (S3, signoff/pending); stab_x at ff_cold, comp_s at tt
 
 The reviewers found sound: quiescent power (58 mW in S, 77 mW in X), the PAE
 arithmetic, the wake-up sum, S1's on-resistance and its off-state bias under full
