@@ -13,22 +13,22 @@ endif
 LEAVES := gb_bias gb_driver gb_main gb_s1 gb_s2 gb_trap gb_swdrv
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-XSCHEM := HOME=$(CURDIR)/$(BUILD)/home xschem -n -s -q -x \
-	--rcfile $(KIT)/libs.tech/xschem/xschemrc \
+XSCHEM := HOME=$(CURDIR)/$(BUILD)/home PDK_ROOT=$(PDK_ROOT) xschem -n -s -q -x \
+	--rcfile $(CURDIR)/xschem/xschemrc \
 	--tcl 'set top_is_subckt 1; set undo_type memory'
 
 CELLS := $(KIT)/libs.ref/sg13g2_stdcell
 CELL_MODELS := $(CELLS)/verilog/sg13g2_udp.v $(CELLS)/verilog/sg13g2_stdcell.v
 RTL := rtl/gb_ctrl.sv
 
-.PHONY: all netlists rtl layout logic flow test datasheet crossings clean
+.PHONY: all netlists rtl layout logic flow test datasheet schematics crossings clean
 
 all: netlists rtl layout
 
 # LEAF CELLS
 netlists: $(NETLISTS)
 
-$(BUILD)/xschem/%.spice: xschem/%.sch
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/xschemrc
 	@mkdir -p $(BUILD)/xschem $(BUILD)/home/.xschem
 	$(XSCHEM) -o $(CURDIR)/$(BUILD)/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
@@ -84,6 +84,13 @@ flow:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# PICTURES
+# Drawn by xschem under Xvfb (Debian's xvfb), so they stay out of all and CI.
+schematics: doc/gb_main_schematic.png doc/gb_driver_schematic.png
+
+doc/%_schematic.png: xschem/%.sch scripts/schematic_png.sh
+	scripts/schematic_png.sh $* $@
 
 # DATASHEET
 # Written from a finished `signoff run signoff/gurneyband.toml`; RUN names that run in the text.

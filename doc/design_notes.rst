@@ -473,3 +473,31 @@ Controller and benches
   with no DC power.
 - An `if $state eq x` comparison in the first output-network bench was always
   false, so the X figures were taken at 3 GHz. Each state is now written out.
+
+Device history
+--------------
+
+The schematics keep a short reason beside each device. What a device was before, and
+what moved it, is kept here.
+
+- The common gates of gb_main (M3, M4) were 800 um, and passed only 37 % of the signal
+  current to the drain at 8.5 GHz, because the capacitance of the common-gate node
+  takes much of it. 400 um passed about 65 %, but its knee of about 20 mA at tt sat
+  near the quiescent current and compressed the S band early, so we settled on 600 um.
+- R2 across the gb_main gates damps the negative input conductance near 3 GHz. At
+  200 ohm it held the S gain under 9 dB at the class AB current, and it is now 580 ohm.
+- The 48 ohm from each gb_main common gate to vc_main (R3, R4) came with the drawn
+  core. The drawn fingers in parallel carry little gate resistance, and without these
+  resistors the K of the X chain fell to 0.69 at ff_cold near 6.8 GHz.
+- C1 and C8 of gb_main and the switched capacitor C2 of gb_s2 were retuned for the drawn
+  parasitics. C2 is 0.80 pF, so that the off capacitance of the drawn stack still
+  leaves a step above 0.3 pF at the output pin at every corner.
+- R1 across the gb_driver gates (400 ohm) was added when the highest compression level
+  drove the gates past 1.5 V at 8.5 GHz.
+- The channel-bias resistors of gb_s1 (R2, R3) were 300 ohm, which cost about 4 points
+  of network efficiency across the open inner turn in S. At 600 ohm the pair costs
+  about 2.
+- The gb_s2 stack (M1, M2) stays at 1600 um a device, because the off stack already
+  loses about 2 mS at 8.5 GHz in its junctions.
+- Each 2 um unit of the main S sink in gb_bias (MNKM) adds about 1.2 dB of S gain and
+  costs about half a point of S PAE, which set the count at 11 units.
