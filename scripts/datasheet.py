@@ -122,8 +122,9 @@ def row_table(rows, values, verdicts):
     lines = ["| Row | Limit | Minimum | Typical (tt) | Maximum | Unit | Runs | View | Status |", "|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         least, typical, greatest, count = figures_of(row, values)
+        about = row["about"].replace("|", "\\|")
         lines.append(
-            f"| {row['about']} ({row['name']}) | {limit_text(row)} | {number(least)} | {number(typical)} | {number(greatest)} "
+            f"| {about} ({row['name']}) | {limit_text(row)} | {number(least)} | {number(typical)} | {number(greatest)} "
             f"| {row.get('unit', '')} | {count} | {view_of(row)} | {status_of(row, verdicts)} |"
         )
     return "\n".join(lines)
