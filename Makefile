@@ -21,7 +21,7 @@ CELLS := $(KIT)/libs.ref/sg13g2_stdcell
 CELL_MODELS := $(CELLS)/verilog/sg13g2_udp.v $(CELLS)/verilog/sg13g2_stdcell.v
 RTL := rtl/gb_ctrl.sv
 
-.PHONY: all netlists rtl layout logic flow test datasheet schematics crossings clean
+.PHONY: all netlists rtl layout logic flow test datasheet schematics model-curves crossings clean
 
 all: netlists rtl layout
 
@@ -100,6 +100,13 @@ datasheet:
 
 clean:
 	rm -rf $(BUILD)
+
+# MODEL CURVES
+# AM-AM and AM-PM of the model and the extracted chain in both states at every corner, about
+# 70 CPU minutes, 40 with two corners at once, so it stays out of all, test and CI. The doc
+# step runs even when a corner failed, so the failure is recorded.
+model-curves: all
+	$(PYTHON) scripts/model_curves.py run; status=$$?; $(PYTHON) scripts/model_curves.py doc && exit $$status
 
 # CROSSING CORNERS
 # About 50 CPU minutes, 25 minutes with two simulations at once, so it stays out of all,

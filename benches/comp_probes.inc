@@ -105,7 +105,7 @@ let hv_bias_mhcd_b = v(vss)
 
 * MAIN-STAGE CURRENT
 * The centre-tap wire carries the drain current of the main stage and nothing else at DC.
-let imain = i(l.xpa.xw_pa.l1)
+let imain = i(l.xpa.xpkg.xw_pa.l1)
 
 set wr_singlescale
 set wr_vecnames

@@ -357,10 +357,16 @@ figures below are from signoff sim, one bench at one corner, on the extracted co
   against 427 fF on the schematic. C2 went from 20.5 to 22.8 um and the fixed C1 from
   17.5 to 16.7 um to hold the X tuning: the step is 329 fF at ff_hot, the least over
   the corners (core bench, gb_core's configuration).
-- At the X compression point of the extracted core the driver's drain to bulk reaches
-  1.52 V at ff_cold and ss_cold, over the project's 1.5 V goal for sg13_lv (comp_x
-  in the CI run). The retuned interstage lets the driver swing further before the
-  main stage compresses. It is recorded as open and was not mended.
+- At the X compression point of the extracted core the driver's drain to bulk reached
+  1.52 V at ff_cold and ss_cold, over the 1.5 V that the lv_peak_x row allows for
+  sg13_lv (comp_x in the CI run of commit bccaefd). The retuned interstage lets the
+  driver swing further before the main stage compresses. The interstage centre tap is
+  now fed through 6.25 ohm (rppd 36 / 0.65 um) in place of 4.5 ohm, which sets the
+  driver drains about 40 mV lower in X. On a scratch copy (signoff sim of comp_x,
+  extracted core) the peak fell from 1.517 to 1.459 V at ff_cold, 1.43 to 1.37 V at tt
+  and to 1.473 V at ss_cold. It costs 0.06 dB of gain_x and 0.3 dB of op1db_x at tt
+  (0.53 to 0.22 dBm) and 0.25 dB at ff_cold, a row that is out of reach, while gain_s
+  at ss_cold stays at 13.02 dB.
 - The probed inner nets now carry labels in the drawn cells and the core names its
   instances as the schematic does, so the extraction calls them xmain_xp, xs1_gate and
   so on, and comp_probes.inc uses those names.

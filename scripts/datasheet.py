@@ -181,6 +181,8 @@ def comp_curve(spec, state, corner):
     return {name: np.array([float(record[name]) for record in records]) for name in ["pin_dbm", "pout_dbm", "gain_db", "pae_pct"]}
 
 
+
+
 def plot_compression(spec, folder):
     _, axes = plt.subplots(3, 2, figsize=(9, 7.5), sharex="col")
     for column, (state, (title, _)) in enumerate(STATES.items()):
@@ -198,20 +200,26 @@ def plot_compression(spec, folder):
     return figure_file(folder, "compression.png")
 
 
-def plot_am_pm(spec, folder):
-    path = run_folder(spec, "model", "tt") / "model_curve.csv"
+def read_table(path):
     with open(path, newline="") as handle:
         records = list(csv.DictReader(handle))
     if len(records) < 2:
         raise DatasheetError(f"{path} holds fewer than two levels")
-    curve = {name: np.array([float(record[name]) for record in records]) for name in records[0]}
+    return {name: np.array([float(record[name]) for record in records]) for name in records[0]}
+
+
+def plot_am_pm(spec, folder):
+    run = run_folder(spec, "model", "tt")
+    chain = read_table(run / "curves_x.csv")
+    fitted = read_table(run / "model_x.csv")
+    inside = (fitted["pin_dbm"] >= chain["pin_dbm"].min() - 2) & (fitted["pin_dbm"] <= chain["pin_dbm"].max() + 2)
     _, axes = plt.subplots(1, 2, figsize=(9, 3.4))
-    axes[0].plot(curve["pin_dbm"], curve["model_gain_db"], label="model")
-    axes[0].plot(curve["pin_dbm"], curve["chain_gain_db"], "o", label="transistors")
+    axes[0].plot(fitted["pin_dbm"][inside], fitted["gain_db"][inside], label="model")
+    axes[0].plot(chain["pin_dbm"], chain["chain_gain_db"], "o", label="transistors")
     axes[0].set(ylabel="Gain (dB)")
-    axes[1].plot(curve["pin_dbm"], curve["model_phase_deg"], label="model")
-    axes[1].plot(curve["pin_dbm"], curve["chain_phase_deg"], "o", label="transistors")
-    axes[1].set(ylabel="Phase change (deg)")
+    axes[1].plot(fitted["pin_dbm"][inside], fitted["ampm_deg"][inside], label="model")
+    axes[1].plot(chain["pin_dbm"], chain["chain_ampm_deg"], "o", label="transistors")
+    axes[1].set(ylabel="Phase from small signal (deg)")
     for axis in axes:
         axis.set(xlabel="Available input (dBm)", title="8.5 GHz, X state, tt")
         axis.grid(alpha=0.3)
