@@ -3,6 +3,7 @@
 import argparse
 import csv
 import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -64,7 +65,14 @@ def verdicts_of(run):
     spec = report.get("checks", {}).get("spec")
     if spec is None:
         raise DatasheetError(f"{path} has no spec check")
-    return report["verdict"], {item["name"]: item for item in spec["items"]}
+    verdicts = {item["name"]: item for item in spec["items"]}
+
+    # stretch rows gate nothing, so the check gives them a note instead of an item
+    for note in spec.get("notes", []):
+        found = re.match(r"stretch row (\w+), (met|missed)\b", note)
+        if found:
+            verdicts[found[1]] = {"name": found[1], "status": "pass" if found[2] == "met" else "fail", "text": note}
+    return report["verdict"], verdicts
 
 
 def run_folder(spec, bench, corner):
@@ -105,13 +113,22 @@ def status_of(row, verdicts):
     return {"pass": "met", "fail": "**not met**"}.get(item["status"], f"**{item['status']}**")
 
 
-def figures_of(row, values):
+def runs_of(row, values):
+    """A row's figure in each run, read at its worst where the run printed it more than once, as the sign-off does"""
     found = values.get(row["name"])
     if not found:
         raise DatasheetError(f"values.csv has no figure for row {row['name']}")
-    numbers = np.array([number for _, number in found])
-    typical = [number for where, number in found if where == "tt"]
-    return numbers.min(), (typical[0] if typical else None), numbers.max(), len(found)
+    worst = min if "min" in row else max
+    runs = {}
+    for where, value in found:
+        runs[where] = worst(runs[where], value) if where in runs else value
+    return runs
+
+
+def figures_of(row, values):
+    runs = runs_of(row, values)
+    numbers = np.array(list(runs.values()))
+    return numbers.min(), runs.get("tt"), numbers.max(), len(runs)
 
 
 def number(value):
@@ -135,13 +152,12 @@ def open_rows(rows, values, verdicts):
     for row in rows:
         if row.get("stretch") or verdicts[row["name"]]["status"] == "pass":
             continue
-        found = values[row["name"]]
-        order = sorted(found, key=lambda pair: pair[1], reverse="min" in row)
-        (best_where, best), (worst_where, worst) = order[0], order[-1]
+        order = sorted(runs_of(row, values).items(), key=lambda pair: pair[1], reverse="min" in row)
+        (best_where, best), (worst_where, worst_value) = order[0], order[-1]
         kind = "unmet and out of reach on this kit" if row.get("out_of_reach") else "open"
         unit = row.get("unit", "")
         lines.append(
-            f"- {row['name']} ({row['about']}, {limit_text(row)} {unit}) is {kind}: worst {worst:.4g} {unit} at {worst_where},"
+            f"- {row['name']} ({row['about']}, {limit_text(row)} {unit}) is {kind}: worst {worst_value:.4g} {unit} at {worst_where},"
             f" best {best:.4g} {unit} at {best_where}."
         )
     return "\n".join(lines) if lines else "Every binding row is met."

@@ -35,3 +35,13 @@ The row needs an interstage that steps voltage up at X (secondary tuned high, k 
 0.8) with the S state retuned around it, and a common-gate node that passes its
 current at 8.5 GHz. Both change the plan's budgets and get the same review as the
 plan before they are built.
+
+Compression reference
+---------------------
+
+This was not an attempt at the row. With the compression benches started from the
+operating point and the tone set for the trapezoidal step (design notes, Controller and
+benches), comp_x at tt read 0.53 dBm against 0.55 dBm before, -2.40 against -2.25 dBm at
+ss_hot and 2.85 against 2.86 dBm at ff_cold (signoff sim, extracted core). The interstage
+centre tap was then fed through 6.3 ohm to hold the driver's drains within 1.5 V to bulk
+at X compression, which cost 0.3 dB at tt (0.22 dBm) and 0.25 dB at ff_cold.

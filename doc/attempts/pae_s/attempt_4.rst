@@ -77,3 +77,15 @@ the difference to the driver and bias overhead and to the S gain that ss_hot nee
 A driver that scales its current with the band more steeply, or an input match that
 gives S its gain without main current, are the next steps, and both change the
 plan's budgets.
+
+Compression reference
+---------------------
+
+These are not attempts at the row either. The compression benches now start from the
+operating point with static controls and take their small-signal reference from a first
+level that agrees with an AC line of the same deck (design notes, Controller and
+benches). Before, the first level read 0.16 dB (tt) and 0.39 dB (ss_hot) below ac_s
+while the bias still settled after the wake, so compression was read against a gain that
+was too low. On the same design (signoff sim of comp_s, extracted core) op1db_s at tt
+fell from 6.03 to 5.41 dBm and pae_s from 8.78 to 7.97 %, and at ss_hot from 6.40 to
+5.55 dBm and from 9.14 to 8.10 %.

@@ -34,87 +34,77 @@ held at vdd_pa by a switch that is on by default, and nothing on vdd_io conducts
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit bccaefd on a clean clone (`signoff
-run signoff/gurneyband.toml`; the whole `.ci/run` took 1829 s on eight cores, and a later
-run of the same circuits, at commit 8a3d443, gave the same figures in 1691 s). The drawn core is
-simulated from its extraction: Magic's, capacitance only, with the fingers of each device
-merged into one device of M copies. The other blocks are schematics (transistors with
-junction areas computed by the models, estimated wire loads, lumped passives). Each cell
-is the worst value of the row at that corner. The time column is one run at tt in that
-sign-off, with eight runs sharing eight cores.
+Every figure below comes from the `.ci/run` of commit faccc3d on a clean clone (`signoff
+run signoff/gurneyband.toml`). The whole `.ci/run` took 1015 s on eight cores and
+111 CPU minutes. The drawn core is simulated from its extraction: Magic's, capacitance
+only, with the fingers of each device merged into one device of M copies. The other blocks
+are schematics (transistors with junction areas computed by the models, estimated wire
+loads, lumped passives). Each cell is the worst value of the row at that corner. The time
+column is the wall time of one run at tt in that sign-off, with eight runs sharing eight
+cores. doc/datasheet.md gives every row with its least, typical and greatest figure and the
+main curves, written by `make datasheet` from the same run.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold | Bench | Time a run at tt |
 |---|---|---|---|---|---|---|---|---|
 | gain_s | at least 12 dB | 18.1 | 13.7 | 13.0 | 21.9 | 22.2 | ac_s | under 0.5 min |
-| gain_x | at least 12 dB | 18.6 | 13.9 | 15.2 | 18.2 | 20.8 | ac_x | under 0.5 min |
+| gain_x | at least 12 dB | 18.6 | 13.8 | 15.1 | 18.1 | 20.8 | ac_x | under 0.5 min |
 | bw_s | at least 0.6 GHz | 0.78 | 0.89 | 0.89 | 0.71 | 0.67 | ac_s | |
-| bw_x | at least 1.2 GHz | 2.57 | 2.22 | 2.00 | 6.20 | 6.20 | ac_x | |
-| op1db_x (out of reach) | at least 9 dBm | **0.6** | **-2.2** | **0.3** | **-2.1** | **2.9** | comp_x | 8.6 min |
-| pae_s | at least 15 % | **8.8** | **9.1** | **13.2** | **6.3** | **8.0** | comp_s | 4.1 min |
-| op1db_s (stretch) | at least 14 dBm | 6.0 | 6.4 | 8.3 | 5.6 | 5.8 | comp_s | |
-| pae_x (stretch) | at least 8 % | 1.2 | 0.7 | 1.6 | 0.4 | 1.7 | comp_x | |
-| wake_s | at most 100 ns | 69.8 | 82.4 | 66.2 | 74.7 | 63.7 | wake_s | 1.7 min |
-| wake_x | at most 100 ns | 37.4 | 46.6 | 40.3 | 36.7 | 32.5 | wake_x | 3.4 min |
-| ipd (ff_hot only) | at most 20 uA | | | | 4.97 | | pd | 1.7 min (ff_hot) |
-| pdc_q (tt only) | at most 130 mW | 95.5 | | | | | quiescent | 1.3 min |
-| startup | at most 50 ns | 3.2 | 6.4 | 5.2 | 3.8 | 4.0 | startup | 0.5 min |
+| bw_x | at least 1.2 GHz | 2.61 | 2.23 | 2.00 | 6.16 | 6.19 | ac_x | |
+| op1db_x (out of reach) | at least 9 dBm | **0.2** | **-2.7** | **0.4** | **-2.7** | **2.6** | comp_x | 3.0 min |
+| pae_s | at least 15 % | **8.0** | **8.1** | **13.2** | **5.6** | **7.6** | comp_s | 1.8 min |
+| op1db_s (stretch) | at least 14 dBm | 5.4 | 5.6 | 8.2 | 5.1 | 5.5 | comp_s | |
+| pae_x (stretch) | at least 8 % | 1.1 | 0.6 | 1.6 | 0.4 | 1.6 | comp_x | |
+| lv_peak_s | at most 1.5 V | 1.22 | 1.23 | 1.32 | 1.24 | 1.25 | comp_s | |
+| hv_peak_s | at most 3.6 V | 2.37 | 2.28 | 2.51 | 2.56 | 2.57 | comp_s | |
+| lv_peak_x | at most 1.5 V | 1.37 | 1.33 | 1.47 | 1.26 | 1.46 | comp_x | |
+| hv_peak_x | at most 3.6 V | 2.34 | 2.17 | 2.31 | 2.53 | 2.54 | comp_x | |
+| model_op1db_x (tt only) | at most 1 dB | 0.20 | | | | | model | 3.4 min |
+| wake_s | at most 100 ns | 69.8 | 82.3 | 66.2 | 74.7 | 63.7 | wake_s | 1.1 min |
+| wake_x | at most 100 ns | 37.4 | 46.4 | 40.2 | 36.4 | 32.5 | wake_x | 1.9 min |
+| ipd (ff_hot only) | at most 20 uA | | | | 4.97 | | pd | 1.1 min (ff_hot) |
+| pdc_q (tt only) | at most 130 mW | 95.5 | | | | | quiescent | 0.9 min |
+| startup | at most 50 ns | 3.2 | 6.3 | 5.2 | 3.9 | 4.0 | startup | under 0.5 min |
 | k_s | at least 1 | 2.81 | 2.72 | 2.70 | 2.45 | 2.29 | stab_s | under 0.5 min |
 | delta_s | at most 1 | 0.818 | 0.813 | 0.812 | 0.827 | 0.831 | stab_s | |
-| k_x | at least 1 | 1.67 | 2.14 | 2.02 | 1.52 | 1.24 | stab_x | under 0.5 min |
-| delta_x | at most 1 | 0.827 | 0.813 | 0.813 | 0.840 | 0.841 | stab_x | |
-| function_tt, function | at least 12 dB | 18.0 | 13.5 | 13.0 | 17.8 | 20.5 | chain | 13.4 min |
+| k_x | at least 1 | 1.67 | 2.13 | 2.01 | 1.52 | 1.24 | stab_x | under 0.5 min |
+| delta_x | at most 1 | 0.827 | 0.813 | 0.812 | 0.839 | 0.841 | stab_x | |
+| function_tt, function | at least 12 dB | 18.0 | 13.4 | 13.0 | 17.6 | 20.4 | chain | 8.0 min |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | | logic | under 0.1 min |
-| gain_x_mismatch (16 samples at tt) | at least 12 dB | 18.16 to 19.01 | | | | | ac_x | |
-| pdc_q_mismatch (16 samples at tt) | at most 130 mW | 86.0 to 100.1 | | | | | quiescent | 1.4 min a sample |
+| flow_setup, flow_hold (ns) | at least 0 | 3.34, 0.12 | | | | | flow | 1.2 min |
+| flow_route | 0 | 0 | | | | | flow | |
+| gain_x_mismatch (16 samples at tt) | at least 12 dB | 18.10 to 18.94 | | | | | ac_x | |
+| pdc_q_mismatch (16 samples at tt) | at most 130 mW | 86.0 to 100.1 | | | | | quiescent | |
 
-Figures in bold miss their row and stand in signoff/pending with their reasons. The rows
-model_op1db_x, flow_setup, flow_hold and flow_route have no bench yet. Over the 16
-mismatch samples quiescent power spreads from 86.0 to 100.1 mW in X and from 28.0 to
-32.8 mW in S. The extraction's copies of one finger share one mismatch draw sized for
-one finger, so the mismatch rows read a wider spread than the drawn devices would (gain_x
-sigma 0.39 dB against 0.33 dB with one device a finger, at tt).
+Figures in bold miss their row and stand in signoff/pending with their reasons. The model
+reads 0.39 dBm of OP1dB at 8.5 GHz at tt where the extracted chain reads 0.53 dBm in the
+model bench's own sweep, before the change to the interstage feed below (doc/model_curves.rst
+gives both states at every corner from that design). The extraction's copies of one finger share one mismatch
+draw sized for one finger, so the mismatch rows read a wider spread than the drawn devices
+would (gain_x sigma 0.39 dB against 0.33 dB with one device a finger, at tt).
 
-The drawn core changed the chain. The drawn fingers carry far less gate resistance than
-the schematic's many-finger devices did in the kit's model, so the first extraction
-gained 2 dB in X and met pae_s at tt (15.3 %), but K of the X chain fell to 0.69 at
-ff_cold. The common gates are now damped by 48 ohm to the decoupled vc_main, which holds
-K at 1.24 and costs S-band PAE, and C1, C8 and S2's capacitors were retuned for the drawn
-parasitics (design notes, Drawn core). The design is tuned on its extraction, and its
-schematic alone no longer meets the rows (bw_x reads zero, and K in S is negative at the
-fast corners with the model's gate resistance).
+The device-peak rows are the project's own limits (1.5 V across any pair of sg13_lv
+terminals, 3.6 V for sg13_hv, over each level's window up to compression). Every sg13_lv
+peak is a driver drain to bulk. It reached 1.52 V at X compression at ss_cold and ff_cold
+until the interstage centre tap was fed through 6.3 ohm in place of 4.5 ohm, which cost
+0.3 dB of op1db_x at tt (design notes, Drawn core). The sg13_hv peak is the drain to bulk of
+the sink under the vdd_io feed's mirror diode, except at the slow corners, where it is the
+main stage's common gate, gate to bulk.
 
-The transient benches use the trapezoidal rule with a capped step (1/28 of an 8.5 GHz
-period in comp_x, 1/30 in chain, 1/25 of a 3 GHz period in comp_s), because Gear
-integration damped the tuned networks and read the X gain up to 2 dB low. They still
-read the X gain about 0.2 dB low at the slow corners, where 8.5 GHz lies on the upper
-skirt of the response (design notes, Controller and benches).
-
-Device peaks up to each state's compression point, against the project's goals of 1.5 V
-across any pair of sg13_lv terminals and 3.6 V for sg13_hv (comp_s and comp_x). signoff's
-goals check reads only the figures of specification rows and never measures these, so the
-four goals stand in signoff/pending with that reason, and `.ci/run` prints every comp run's
-comp_stress.csv after the sign-off:
-
-| Peak | tt | ss_hot | ss_cold | ff_hot | ff_cold |
-|---|---|---|---|---|---|
-| sg13_lv, S state | 1.25 | 1.29 | 1.36 | 1.25 | 1.26 |
-| sg13_lv, X state | 1.44 | 1.40 | **1.52** | 1.34 | **1.52** |
-| sg13_hv, S state | 2.37 | 2.31 | 2.52 | 2.56 | 2.57 |
-| sg13_hv, X state | 2.34 | 2.18 | 2.31 | 2.53 | 2.54 |
-
-Every sg13_lv peak is a driver drain to bulk. In X at ss_cold and ff_cold it passes the
-1.5 V goal by 17 and 23 mV at the compression point, which stays open. The sg13_hv peak is
-the drain to bulk of the sink under the vdd_io feed's mirror diode, except at the slow
-corners, where it is the main stage's common gate, gate to bulk.
+The compression benches start from the operating point with static controls, compare their
+first level (-40 dBm) with an AC line of the same deck within 0.05 dB, and fail a level
+whose gain or current still drifts. Against the earlier reference, read while the bias still
+settled after the wake, op1db_s at tt fell from 6.0 to 5.4 dBm and pae_s from 8.8 to 8.0 %
+(design notes, Controller and benches).
 
 Other figures from the same run, and from `signoff sim` of omn at each corner on the same
-design (omn has no row) and of gb_core's own configuration for S2's step:
+output network (omn has no row) and of gb_core's own configuration for S2's step:
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold | Bench |
 |---|---|---|---|---|---|---|
 | vc_main, peak over the wake (V) | 1.83 | 1.92 | 2.00 | 1.71 | 1.75 | wake_s |
 | vc_main at the end of fc, S (V) | 1.82 | 1.87 | 1.93 | 1.70 | 1.74 | wake_s |
-| Main current at rest, both sides, S / X (mA) | 9.5 / 42.1 | 7.7 / 36.5 | 5.8 / 26.9 | 13.7 / 59.4 | 11.2 / 46.6 | comp_s, comp_x |
+| Main current at rest, both sides, S / X (mA) | 9.6 / 42.1 | 8.1 / 36.8 | 5.8 / 26.7 | 14.0 / 60.4 | 11.0 / 46.5 | comp_s, comp_x |
+| First level against AC, S / X (dB) | -0.004 / -0.004 | -0.004 / -0.003 | -0.003 / -0.002 | -0.006 / -0.009 | -0.006 / -0.002 | comp_s, comp_x |
 | Output network efficiency, S / X (%) | 62.7 / 36.9 | 61.2 / 30.7 | 62.6 / 33.0 | 62.4 / 40.6 | 63.2 / 42.5 | omn |
 | Drain load, S (ohm) | 120 - j37 | 104 - j37 | 102 - j32 | 145 - j39 | 143 - j32 | omn |
 | S2's switched capacitance at the output pin (fF) | 381 | 424 | 433 | 329 | 334 | core |
@@ -128,8 +118,8 @@ wire, which the budget allows for but no row holds.
 
 The X-band compression row is out of reach on this kit (the design review, R12), and
 S-band PAE misses 15 % at every corner. The common gate's damping lets its gate follow
-the drain at 3 GHz, and the driver and bias draw about 17 mW that the main stage's output
-cannot carry to 15 %. The attempts are recorded in doc/attempts.
+the drain at 3 GHz, and the driver and bias draw about 18 mW that the main stage's output
+cannot carry to 15 %. The attempts are recorded in doc/attempts, one file an attempt.
 
 ### Crossings
 
@@ -170,6 +160,48 @@ worst on signoff's own extraction in the `.ci/run` of commit bccaefd) and a plan
 layout fault. The picture is written by scripts/layout_png.py from
 the GDS.
 
+## Schematics and symbols
+
+Each leaf cell in xschem/ has a symbol of its own, with its pins in the order of the cell's
+.subckt: inputs on the left, outputs on the right, supplies on top and ground at the
+bottom. xschem/gb_pa.sym places the whole IP. It is a subcircuit symbol whose netlist
+includes spice/gb_pa.spice, so a deck that uses it also needs spice/gb_core.spice, the
+leaf netlists that `make netlists` writes (or the core's extraction) and the kit's models.
+xschem/xschemrc reads the kit's xschemrc and adds the project's cells to the search path:
+
+    xschem --rcfile xschem/xschemrc xschem/gb_main.sch
+
+The schematics are drawn as the circuit reads, with cascodes stacked, differential halves
+mirrored and mirrors side by side. Each device carries the reason for its size, and its
+earlier values are in the design notes (Device history). The pictures are written by
+`make schematics` (scripts/schematic_png.sh, which needs Xvfb).
+
+![gb_main](doc/gb_main_schematic.png)
+
+![gb_driver](doc/gb_driver_schematic.png)
+
+## Model
+
+gurneyband/model.py models gain compression (AM-AM) and AM-PM over input power as a
+cascade of two stages. Each stage is a Rapp curve (small-signal gain, saturated output,
+smoothness) with a Saleh phase term, and the interstage's small-signal transfer links
+them. The model bench fits both stages at the run's corner to two block simulations: the
+driver block (balun, driver and interstage, loaded by the main stage's gates) and the main
+block (interstage, extracted core and output network into 50 ohm, driven through the
+driver's output impedance). It then simulates the whole chain's 8.5 GHz compression on the
+extracted core and prints the two compression points and their difference (row
+model_op1db_x). `make model-curves` runs the wide sweeps of both states at every corner
+(about 70 CPU minutes, outside CI) and writes doc/model_curves.rst, failures included.
+
+## Controller flow
+
+`make flow` (scripts/flow/run.py) takes gb_ctrl through the kit's stock OpenROAD flow in
+build/flow, repairing at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+corners, then times the routed design with OpenSTA one corner at a time with a 5 % derate
+and the flow's extracted parasitics. It prints the worst setup and hold slack and the
+detailed router's violation count (rows flow_setup, flow_hold and flow_route). The die is
+141.12 x 147.42 um around a 100.8 x 102.06 um core, 59 cells with fill excluded.
+
 ## Pins
 
 | Pin | Direction | Description |
@@ -190,16 +222,16 @@ the GDS.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells: gb_bias, gb_driver, gb_main, gb_s1, gb_s2, gb_trap, gb_swdrv |
+| xschem/ | leaf cells gb_bias, gb_driver, gb_main, gb_s1, gb_s2, gb_trap, gb_swdrv, a symbol for each and for gb_pa, the project's xschemrc |
 | layout/ | the Magic script that draws gb_core |
 | spice/ | levels above the leaf cells (gb_core, gb_pa), lumped passives, the controller's d_cosim wrapper |
 | rtl/, tb/ | the controller gb_ctrl and its self-checking testbench |
-| benches/ | ngspice testbenches, one a figure group |
-| gurneyband/ | measurement code: coherent DFT, compression, PAE, settling, bandwidth, stability |
-| scripts/ | controller synthesis to kit cells, the generator of its SPICE view, the crossings runner, the GDS and extraction steps of the layout, the layout picture |
+| benches/ | ngspice testbenches, one a figure group, and the model's block and chain decks |
+| gurneyband/ | measurement code (coherent DFT, compression, PAE, settling, bandwidth, stability), the model and its bench |
+| scripts/ | controller synthesis to kit cells and its SPICE view, the controller's flow, the GDS and extraction steps of the layout, the crossings runner, the model's records, the datasheet and picture generators |
 | crossings/ | the crossing corners' configuration and the power-up testbench with vdd absent |
 | signoff/ | the sign-off configurations of the chain and of the drawn core, the locked limits and the list of open items |
-| doc/ | design review table, design notes, crossing record, attempt records, the layout picture (generated by scripts/layout_png.py) |
+| doc/ | datasheet (generated by scripts/datasheet.py), design review table, design notes, crossing record, attempt records, model curves (generated by scripts/model_curves.py), pictures of the layout and schematics |
 
 ## Quick start
 
