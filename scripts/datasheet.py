@@ -290,14 +290,15 @@ def plot_stability(spec, folder):
     return figure_file(folder, "stability.png")
 
 
-def plot_mismatch(values, folder):
+def plot_mismatch(rows, values, folder):
     _, axes = plt.subplots(1, 2, figsize=(9, 3))
-    for axis, (row, label) in zip(axes, [("gain_x_mismatch", "Gain at 8.5 GHz (dB)"), ("pdc_q_mismatch", "Quiescent power (mW)")]):
-        found = [number for _, number in values.get(row, [])]
+    named = {row["name"]: row for row in rows}
+    for axis, (name, label) in zip(axes, [("gain_x_mismatch", "Gain at 8.5 GHz (dB)"), ("pdc_q_mismatch", "Quiescent power, worse state (mW)")]):
+        found = list(runs_of(named[name], values).values())
         if len(found) < 2:
-            raise DatasheetError(f"values.csv has fewer than two samples of {row}")
+            raise DatasheetError(f"values.csv has fewer than two samples of {name}")
         axis.hist(found, bins=8, color="tab:grey")
-        axis.set(xlabel=label, ylabel="Samples", title=f"{row}, {len(found)} figures at tt")
+        axis.set(xlabel=label, ylabel="Samples", title=f"{name}, {len(found)} samples at tt")
     plt.tight_layout()
     return figure_file(folder, "mismatch.png")
 
@@ -325,7 +326,7 @@ def main(argv=None):
             "am_pm": plot_am_pm(spec, pictures),
             "wake": plot_wake(spec, pictures),
             "stability": plot_stability(spec, pictures),
-            "mismatch": plot_mismatch(values, pictures),
+            "mismatch": plot_mismatch(rows, values, pictures),
         }
         table = row_table(rows, values, verdicts)
         text = (ROOT / "scripts/datasheet.md.in").read_text()
