@@ -480,6 +480,55 @@ Controller and benches
 - An `if $state eq x` comparison in the first output-network bench was always
   false, so the X figures were taken at 3 GHz. Each state is now written out.
 
+Model
+-----
+
+The model bench fits a driver stage and a main stage, each a Rapp curve with a Saleh
+phase term, to two block simulations at the run's corner and links them by the
+interstage's small-signal transfer. The figures below are from the model bench at tt on
+the extracted core, before the interstage feed moved to 6.3 ohm.
+
+- The driver block holds the main stage's drains at DC, and its gates then read 1.1 dB
+  higher than in the chain: the interstage read -8.75 dB there against -10.08 dB in the
+  chain. The link is taken from the main block, which has the real output network
+  (-10.11 dB).
+- Fitting the main stage against its measured gate voltage gave a 1.27 dB error at tt,
+  because the gate loading grows with drive. It is fitted against the driver's drain
+  voltage times the link, which gave 0.14 dB.
+- The main block is driven at the interstage primary through 423 ohm a side with
+  0.57 pF across the primary, the driver's output impedance at 8.5 GHz at tt from AC.
+- Three parameters cannot follow a block deep into saturation, and a fit over the whole
+  wide sweep moved the tt error from 0.14 to 0.65 dB. Each block is fitted over the
+  levels within 4.5 dB of its own compression.
+- Without the tone set for the trapezoidal step, the chain's first level read 0.11 dB
+  under AC at tt.
+- In S, past the drain swing the chain reaches at 0 dBm, the main block's output
+  wandered by about 0.5 deg from one window to the next, so its wide sweep stops at
+  7 dBm with S levels held 20 ns. The S wide sweeps have no row and are off by 0.15 to
+  1.18 dB (ff_cold worst).
+- ngspice's "singular matrix" warning, which gmin stepping then mends, was first taken
+  for an error at ss_cold. Only errors, aborts, failed stepping and a fallback to a
+  transient operating point now fail a block.
+
+Controller flow
+---------------
+
+gb_ctrl goes through the kit's stock OpenROAD flow with `make flow` (scripts/flow/run.py)
+in build/flow. Yosys reads the RTL through slang, and the clock gate (sg13g2_lgcp_1)
+stays as instantiated and is timed. The die is 141.12 x 147.42 um around a core of
+100.8 x 102.06 um, so the power ring fits in the 20 um margin. The flow repairs both
+corners at once with the kit's slow Liberty (1.08 V, 125 C) and its fast one (1.32 V,
+-40 C), with 0.1 ns of setup and hold margin.
+
+- The SDC clocks clk at 10 ns with a 5 % derate. en and band have input delays of
+  3.0 ns (max) and 0.5 ns (min). rst_n has no clock, because the synchroniser retimes
+  its release, so it gets a 5 ns bound and no hold check. Every output drives a level
+  shifter, taken as 50 fF, with a 2 ns output delay.
+- A clean route leaves an empty DRC report, so the violation count is also read from
+  the router's log, and the two must agree.
+- Fill cells without decap are placed before detailed routing, so the router's final
+  check covers them.
+
 Device history
 --------------
 

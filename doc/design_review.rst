@@ -426,7 +426,10 @@ misread, and *hidden* where a fault would escape the benches.
        measures.
      - hidden
      - The peaks are the configuration's own rows lv_peak_s, hv_peak_s,
-       lv_peak_x and hv_peak_x (1.5 V for sg13_lv, 3.6 V for sg13_hv).
+       lv_peak_x and hv_peak_x (1.5 V for sg13_lv, 3.6 V for sg13_hv). The
+       driver's drain to bulk at X compression read 1.52 V at ss_cold and
+       ff_cold, so the interstage centre tap is fed through 6.3 ohm in place of
+       4.5 ohm (1.47 V at worst).
      - comp_s and comp_x at every corner (the four rows)
    * - D11
      - The sign-off starts runs in the order of the locked rows, so the chain's

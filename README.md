@@ -34,9 +34,9 @@ held at vdd_pa by a switch that is on by default, and nothing on vdd_io conducts
 
 ## Results
 
-Every figure below comes from the `.ci/run` of commit faccc3d on a clean clone (`signoff
-run signoff/gurneyband.toml`). The whole `.ci/run` took 1015 s on eight cores and
-111 CPU minutes. The drawn core is simulated from its extraction: Magic's, capacitance
+Every figure below comes from the `.ci/run` of commit 8b4dfa0 on a clean clone (`signoff
+run signoff/gurneyband.toml`). The whole `.ci/run` took 824 s on eight cores and 90 CPU
+minutes. The drawn core is simulated from its extraction: Magic's, capacitance
 only, with the fingers of each device merged into one device of M copies. The other blocks
 are schematics (transistors with junction areas computed by the models, estimated wire
 loads, lumped passives). Each cell is the worst value of the row at that corner. The time
@@ -50,35 +50,36 @@ main curves, written by `make datasheet` from the same run.
 | gain_x | at least 12 dB | 18.6 | 13.8 | 15.1 | 18.1 | 20.8 | ac_x | under 0.5 min |
 | bw_s | at least 0.6 GHz | 0.78 | 0.89 | 0.89 | 0.71 | 0.67 | ac_s | |
 | bw_x | at least 1.2 GHz | 2.61 | 2.23 | 2.00 | 6.16 | 6.19 | ac_x | |
-| op1db_x (out of reach) | at least 9 dBm | **0.2** | **-2.7** | **0.4** | **-2.7** | **2.6** | comp_x | 3.0 min |
-| pae_s | at least 15 % | **8.0** | **8.1** | **13.2** | **5.6** | **7.6** | comp_s | 1.8 min |
+| op1db_x (out of reach) | at least 9 dBm | **0.2** | **-2.7** | **0.4** | **-2.7** | **2.6** | comp_x | 2.6 min |
+| pae_s | at least 15 % | **8.0** | **8.1** | **13.2** | **5.6** | **7.6** | comp_s | 1.3 min |
 | op1db_s (stretch) | at least 14 dBm | 5.4 | 5.6 | 8.2 | 5.1 | 5.5 | comp_s | |
 | pae_x (stretch) | at least 8 % | 1.1 | 0.6 | 1.6 | 0.4 | 1.6 | comp_x | |
 | lv_peak_s | at most 1.5 V | 1.22 | 1.23 | 1.32 | 1.24 | 1.25 | comp_s | |
 | hv_peak_s | at most 3.6 V | 2.37 | 2.28 | 2.51 | 2.56 | 2.57 | comp_s | |
 | lv_peak_x | at most 1.5 V | 1.37 | 1.33 | 1.47 | 1.26 | 1.46 | comp_x | |
 | hv_peak_x | at most 3.6 V | 2.34 | 2.17 | 2.31 | 2.53 | 2.54 | comp_x | |
-| model_op1db_x (tt only) | at most 1 dB | 0.20 | | | | | model | 3.4 min |
-| wake_s | at most 100 ns | 69.8 | 82.3 | 66.2 | 74.7 | 63.7 | wake_s | 1.1 min |
-| wake_x | at most 100 ns | 37.4 | 46.4 | 40.2 | 36.4 | 32.5 | wake_x | 1.9 min |
-| ipd (ff_hot only) | at most 20 uA | | | | 4.97 | | pd | 1.1 min (ff_hot) |
+| model_op1db_x (tt only) | at most 1 dB | 0.20 | | | | | model | 2.8 min |
+| wake_s | at most 100 ns | 69.8 | 82.3 | 66.2 | 74.7 | 63.7 | wake_s | 0.7 min |
+| wake_x | at most 100 ns | 37.4 | 46.4 | 40.2 | 36.4 | 32.5 | wake_x | 1.3 min |
+| ipd (ff_hot only) | at most 20 uA | | | | 4.97 | | pd | 1.0 min (ff_hot) |
 | pdc_q (tt only) | at most 130 mW | 95.5 | | | | | quiescent | 0.9 min |
 | startup | at most 50 ns | 3.2 | 6.3 | 5.2 | 3.9 | 4.0 | startup | under 0.5 min |
 | k_s | at least 1 | 2.81 | 2.72 | 2.70 | 2.45 | 2.29 | stab_s | under 0.5 min |
 | delta_s | at most 1 | 0.818 | 0.813 | 0.812 | 0.827 | 0.831 | stab_s | |
 | k_x | at least 1 | 1.67 | 2.13 | 2.01 | 1.52 | 1.24 | stab_x | under 0.5 min |
 | delta_x | at most 1 | 0.827 | 0.813 | 0.812 | 0.839 | 0.841 | stab_x | |
-| function_tt, function | at least 12 dB | 18.0 | 13.4 | 13.0 | 17.6 | 20.4 | chain | 8.0 min |
+| function_tt, function | at least 12 dB | 18.0 | 13.4 | 13.0 | 17.6 | 20.4 | chain | 6.2 min |
 | logic_bench, logic_reset | 0 | 0, 0 | | | | | logic | under 0.1 min |
 | flow_setup, flow_hold (ns) | at least 0 | 3.34, 0.12 | | | | | flow | 1.2 min |
 | flow_route | 0 | 0 | | | | | flow | |
 | gain_x_mismatch (16 samples at tt) | at least 12 dB | 18.10 to 18.94 | | | | | ac_x | |
 | pdc_q_mismatch (16 samples at tt) | at most 130 mW | 86.0 to 100.1 | | | | | quiescent | |
 
-Figures in bold miss their row and stand in signoff/pending with their reasons. The model
-reads 0.39 dBm of OP1dB at 8.5 GHz at tt where the extracted chain reads 0.53 dBm in the
-model bench's own sweep, before the change to the interstage feed below (doc/model_curves.rst
-gives both states at every corner from that design). The extraction's copies of one finger share one mismatch
+Figures in bold miss their row and stand in signoff/pending with their reasons. At tt the
+model puts the 8.5 GHz OP1dB at 0.05 dBm and the extracted chain, in the model bench's own
+sweep, at 0.25 dBm (0.22 dBm in comp_x). doc/model_curves.rst gives the model against the
+chain in both states at every corner, from runs made before the interstage feed changed
+(below), when the model was within 0.24 dB of the chain in X at every corner. The extraction's copies of one finger share one mismatch
 draw sized for one finger, so the mismatch rows read a wider spread than the drawn devices
 would (gain_x sigma 0.39 dB against 0.33 dB with one device a finger, at tt).
 
