@@ -54,13 +54,17 @@ def tone_window(text):
     return frequency, start, stop
 
 
+def ac_record(path, minimum_rows):
+    vectors = wrdata.scale(wrdata.read(path, ["frequency", "gain"], minimum_rows=minimum_rows), "frequency", path)
+    if not np.iscomplexobj(vectors["gain"]):
+        raise MeasurementError(f"{Path(path).name}: gain is not complex")
+    return vectors
+
+
 # KINDS
 
 def ac(arguments, out):
-    path = folder() / "ac.txt"
-    vectors = wrdata.scale(wrdata.read(path, ["frequency", "gain"], minimum_rows=3), "frequency", path)
-    if not np.iscomplexobj(vectors["gain"]):
-        raise MeasurementError("ac.txt: gain is not complex")
+    vectors = ac_record(folder() / "ac.txt", minimum_rows=3)
     magnitude = np.abs(vectors["gain"])
     if np.any(magnitude <= 0):
         raise MeasurementError("ac.txt: gain is zero at some frequency")
@@ -173,10 +177,7 @@ def comp(arguments, out):
         out(name, result[name])
 
     # the small-signal reference is the first level, which must agree with AC of the same deck
-    reference_path = base / "comp_ac.txt"
-    reference = wrdata.scale(wrdata.read(reference_path, ["frequency", "gain"], minimum_rows=1), "frequency", reference_path)
-    if not np.iscomplexobj(reference["gain"]):
-        raise MeasurementError("comp_ac.txt: gain is not complex")
+    reference = ac_record(base / "comp_ac.txt", minimum_rows=1)
     if not np.isclose(reference["frequency"][0], arguments.f0, rtol=1e-6):
         raise MeasurementError(f"comp_ac.txt is at {reference['frequency'][0]:g} Hz, not {arguments.f0:g} Hz")
     gain_ac_db = 20 * np.log10(abs(reference["gain"][0]))

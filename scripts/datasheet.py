@@ -188,22 +188,24 @@ def plot_gain(spec, folder):
     return figure_file(folder, "gain.png")
 
 
-def comp_curve(spec, state, corner):
-    path = run_folder(spec, f"comp_{state}", corner) / "comp_curve.csv"
+def read_table(path, names=None):
+    """Columns of a CSV the benches write, as numbers; names picks some where others hold text"""
     with open(path, newline="") as handle:
         records = list(csv.DictReader(handle))
     if len(records) < 2:
-        raise DatasheetError(f"{path} holds fewer than two levels")
-    return {name: np.array([float(record[name]) for record in records]) for name in ["pin_dbm", "pout_dbm", "gain_db", "pae_pct"]}
-
-
+        raise DatasheetError(f"{path} holds fewer than two rows")
+    try:
+        return {name: np.array([float(record[name]) for record in records]) for name in names or records[0]}
+    except ValueError as error:
+        raise DatasheetError(f"{path}: {error}") from None
 
 
 def plot_compression(spec, folder):
     _, axes = plt.subplots(3, 2, figsize=(9, 7.5), sharex="col")
     for column, (state, (title, _)) in enumerate(STATES.items()):
         for corner in CORNERS:
-            curve = comp_curve(spec, state, corner)
+            path = run_folder(spec, f"comp_{state}", corner) / "comp_curve.csv"
+            curve = read_table(path, ["pin_dbm", "pout_dbm", "gain_db", "pae_pct"])
             for row, name in enumerate(["pout_dbm", "gain_db", "pae_pct"]):
                 axes[row, column].plot(curve["pin_dbm"], curve[name], marker=".", color=COLOURS[corner], label=corner)
         axes[0, column].set(title=title, ylabel="Output (dBm)")
@@ -214,14 +216,6 @@ def plot_compression(spec, folder):
     axes[0, 1].legend(fontsize=7)
     plt.tight_layout()
     return figure_file(folder, "compression.png")
-
-
-def read_table(path):
-    with open(path, newline="") as handle:
-        records = list(csv.DictReader(handle))
-    if len(records) < 2:
-        raise DatasheetError(f"{path} holds fewer than two levels")
-    return {name: np.array([float(record[name]) for record in records]) for name in records[0]}
 
 
 def plot_am_pm(spec, folder):
@@ -270,13 +264,11 @@ def plot_stability(spec, folder):
     _, axes = plt.subplots(2, 2, figsize=(9, 5.5), sharex=True)
     for column, (state, (title, _)) in enumerate(STATES.items()):
         for corner in CORNERS:
-            path = run_folder(spec, f"stab_{state}", corner) / "stab_curve.csv"
-            with open(path, newline="") as handle:
-                records = list(csv.DictReader(handle))
-            frequency = np.array([float(record["frequency_ghz"]) for record in records])
-            parts = [name[2:] for name in records[0] if name.startswith("k_")]
-            k = np.min([[float(record[f"k_{part}"]) for record in records] for part in parts], axis=0)
-            delta = np.max([[float(record[f"delta_{part}"]) for record in records] for part in parts], axis=0)
+            curve = read_table(run_folder(spec, f"stab_{state}", corner) / "stab_curve.csv")
+            parts = [name[2:] for name in curve if name.startswith("k_")]
+            k = np.min([curve[f"k_{part}"] for part in parts], axis=0)
+            delta = np.max([curve[f"delta_{part}"] for part in parts], axis=0)
+            frequency = curve["frequency_ghz"]
             axes[0, column].semilogy(frequency, k, color=COLOURS[corner], label=corner)
             axes[1, column].plot(frequency, delta, color=COLOURS[corner])
         axes[0, column].axhline(1, color="grey", linestyle="--")
