@@ -201,7 +201,8 @@ build/flow, repairing at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 corners, then times the routed design with OpenSTA one corner at a time with a 5 % derate
 and the flow's extracted parasitics. It prints the worst setup and hold slack and the
 detailed router's violation count (rows flow_setup, flow_hold and flow_route). The die is
-141.12 x 147.42 um around a 100.8 x 102.06 um core, 59 cells with fill excluded.
+141.12 x 147.42 um around a 100.8 x 102.06 um core, and the routed controller of the
+`.ci/run` of commit 8b4dfa0 holds 59 cells with fill excluded.
 
 ## Pins
 
