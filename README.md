@@ -75,6 +75,11 @@ main curves, written by `make datasheet` from the same run.
 | gain_x_mismatch (16 samples at tt) | at least 12 dB | 18.10 to 18.94 | | | | | ac_x | |
 | pdc_q_mismatch (16 samples at tt) | at most 130 mW | 86.0 to 100.1 | | | | | quiescent | |
 
+bw_s and bw_x are the width of the span that contains the band centre and stays within
+3 dB of the gain peak over 1 to 12 GHz. In X the gain peaks below 8.5 GHz, so most of
+that span lies below the band centre, and its upper edge lies less than 0.5 GHz above
+8.5 GHz at tt and at the slow corners.
+
 Figures in bold miss their row and stand in signoff/pending with their reasons. At tt the
 model puts the 8.5 GHz OP1dB at 0.05 dBm and the extracted chain, in the model bench's own
 sweep, at 0.25 dBm (0.22 dBm in comp_x). doc/model_curves.rst gives the model against the
@@ -89,7 +94,9 @@ peak is a driver drain to bulk. It reached 1.52 V at X compression at ss_cold an
 until the interstage centre tap was fed through 6.3 ohm in place of 4.5 ohm, which cost
 0.3 dB of op1db_x at tt (design notes, Drawn core). The sg13_hv peak is the drain to bulk of
 the sink under the vdd_io feed's mirror diode, except at the slow corners, where it is the
-main stage's common gate, gate to bulk.
+main stage's common gate, gate to bulk. These rows hold at the five corners. With slow
+MOS at -40 C and every rail at its high end, the driver cascode's drain-to-bulk voltage
+exceeds 1.5 V before the 8.5 GHz 1-dB point, and with typical MOS it reaches 1.5 V there.
 
 The compression benches start from the operating point with static controls, compare their
 first level (-40 dBm) with an AC line of the same deck within 0.05 dB, and fail a level
