@@ -76,9 +76,10 @@ main curves, written by `make datasheet` from the same run.
 | pdc_q_mismatch (16 samples at tt) | at most 130 mW | 86.0 to 100.1 | | | | | quiescent | |
 
 bw_s and bw_x are the width of the span that contains the band centre and stays within
-3 dB of the gain peak over 1 to 12 GHz. In X the gain peaks below 8.5 GHz, so most of
-that span lies below the band centre, and its upper edge lies less than 0.5 GHz above
-8.5 GHz at tt and at the slow corners.
+3 dB of the gain peak over 1 to 12 GHz. In X most of that span lies below the band
+centre: at tt and at the slow corners the gain peaks below 8.5 GHz, and the span's upper
+edge lies less than 0.5 GHz above 8.5 GHz (read from the ac_x curves of the `.ci/run` of
+commit ee9bd20, extracted core, whose bw_x figures are the ones above).
 
 Figures in bold miss their row and stand in signoff/pending with their reasons. At tt the
 model puts the 8.5 GHz OP1dB at 0.05 dBm and the extracted chain, in the model bench's own
@@ -95,8 +96,9 @@ until the interstage centre tap was fed through 6.3 ohm in place of 4.5 ohm, whi
 0.3 dB of op1db_x at tt (design notes, Drawn core). The sg13_hv peak is the drain to bulk of
 the sink under the vdd_io feed's mirror diode, except at the slow corners, where it is the
 main stage's common gate, gate to bulk. These rows hold at the five corners. With slow
-MOS at -40 C and every rail at its high end, the driver cascode's drain-to-bulk voltage
-exceeds 1.5 V before the 8.5 GHz 1-dB point, and with typical MOS it reaches 1.5 V there.
+MOS at -40 C and every rail at its high end, a case outside the five corners that the
+sign-off does not run, the driver cascode's drain-to-bulk voltage exceeds 1.5 V before
+the 8.5 GHz 1-dB point, and with typical MOS it reaches 1.5 V there.
 
 The compression benches start from the operating point with static controls, compare their
 first level (-40 dBm) with an AC line of the same deck within 0.05 dB, and fail a level

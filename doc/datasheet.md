@@ -44,7 +44,7 @@ The corners are tt (27 C, nominal rails), ss_hot and ss_cold (slow MOS at 85 C a
 
 ## Device limits
 
-At the five corners above, up to each state's 1-dB compression point, no sg13_lv device sees more than 1.5 V across any pair of its terminals, and no sg13_hv device more than 3.6 V. These are the rows lv_peak_s, lv_peak_x, hv_peak_s and hv_peak_x below, measured over each input level's window in comp_s and comp_x. With slow MOS at -40 C and every rail at its high end, the driver cascode's drain-to-bulk voltage exceeds 1.5 V before the 8.5 GHz 1-dB point, and with typical MOS it reaches 1.5 V there. Asleep, vc_main is held at vdd_pa, and nothing on vdd_io conducts.
+At the five corners above, up to each state's 1-dB compression point, no sg13_lv device sees more than 1.5 V across any pair of its terminals, and no sg13_hv device more than 3.6 V. These are the rows lv_peak_s, lv_peak_x, hv_peak_s and hv_peak_x below, measured over each input level's window in comp_s and comp_x. With slow MOS at -40 C and every rail at its high end, a case outside the five corners that the sign-off does not run, the driver cascode's drain-to-bulk voltage exceeds 1.5 V before the 8.5 GHz 1-dB point, and with typical MOS it reaches 1.5 V there. Asleep, vc_main is held at vdd_pa, and nothing on vdd_io conducts.
 
 ## Performance
 
@@ -84,7 +84,7 @@ Every row of the sign-off, with its least, typical and greatest figure over the 
 | Largest sg13_lv terminal-pair voltage up to 1-dB compression, X state (lv_peak_x) | at most 1.5 | 1.257 | 1.371 | 1.473 | V | 5 | extracted core | met |
 | Largest sg13_hv terminal-pair voltage up to 1-dB compression, X state (hv_peak_x) | at most 3.6 | 2.165 | 2.343 | 2.54 | V | 5 | extracted core | met |
 
-bw_s and bw_x are the width of the span that contains the band centre and stays within 3 dB of the gain peak over 1 to 12 GHz. In X the gain peaks below 8.5 GHz, so most of that span lies below the band centre, and its upper edge lies less than 0.5 GHz above 8.5 GHz at tt and at the slow corners.
+bw_s and bw_x are the width of the span that contains the band centre and stays within 3 dB of the gain peak over 1 to 12 GHz. In X most of that span lies below the band centre: at tt and at the slow corners the gain peaks below 8.5 GHz, and the span's upper edge lies less than 0.5 GHz above 8.5 GHz.
 
 ### Rows not met
 
