@@ -320,6 +320,16 @@ figures below are from signoff sim, one bench at one corner, on the extracted co
 - The kit limits one MIM device to 5625 um2 (MIM.g), so S1's two coupling capacitors
   and S2's C3 are each drawn as two halves. TopMetal2 wider than 30 um fails Slt.c, so
   the bypass plates are joined on TopMetal1.
+- S1's coupling capacitors and S2's C3 had their two halves 0.4 um apart with the
+  Metal5 plates joined at one end, which left a notch 0.4 um wide and 81 to 82 um long
+  beside plates over 10 um wide, under the 0.6 um of M5.f (three places in gb_core).
+  The kit's KLayout deck passed it: its metaln table, run deep and flat on that GDS,
+  reported nothing, and the deck's Mn.f construction (Metal5 against its own parts
+  wider than 10 um), run on two such plates 0.4 um apart, reports nothing whether or
+  not they are joined. The gaps are now filled on Metal5, so each pair of halves
+  sits on one plate. Magic's extraction (make layout, before and after) moved by at
+  most 1.4 fF a net pair (S1's top plates to its x and y trunks, S2's y to vss), and
+  S2's step at ff_hot reads 328.9 fF (signoff run of gb_core's configuration).
 - Magic's via cuts broke the deck's endcap rules (V1.c1 to V4.c1, TV1.d) when a via
   layer was painted over a whole box. Cuts are painted inside a margin (0.06 um, and
   0.45 and 0.55 um for the top vias).

@@ -460,10 +460,13 @@ proc draw_gb_s1 {} {
             set trunk_x1 [expr {$cx + $trunk_in}]
             set trunk_x2 [expr {$cx + $trunk_out}]
         }
-        # the halves sit 0.4 um apart to keep their top plates 1.64 um apart (TM1.b)
+        # the halves sit 0.4 um apart to keep their top plates 1.64 um apart (TM1.b); their
+        # Metal5 plates are filled across the gap, which beside plates wider than 10 um
+        # would be a notch under 0.6 um (M5.f)
         set lower [expr {$top - 2 * $plate_l - 0.4}]
         device s1_c_${net}0 cap_cmim $cap_x $lower w $cap_w l $cap_l lmax 100 wmax 100
         device s1_c_${net}1 cap_cmim $cap_x [expr {$lower + $plate_l + 0.4}] w $cap_w l $cap_l lmax 100 wmax 100
+        rect m5 $cap_x [expr {$lower + $plate_l}] [expr {$cap_x + $plate_w}] [expr {$lower + $plate_l + 0.4}]
         via_stack m2 m5 $trunk_x1 [expr {$y0 - 2.6}] $trunk_x2 $top
         net_label [expr {$side < 0 ? "x" : "y"}] m3 $trunk_x1 $y0 $trunk_x2 [expr {$y0 + 1.0}]
 
@@ -581,6 +584,9 @@ proc draw_gb_s2 {} {
     device s2_c3_l cap_cmim [expr {$cx - 0.2 - $half_w - 1.2}] 3.0 w $half_w l $half_l lmax 100 wmax 100
     device s2_c3_r cap_cmim [expr {$cx + 0.2}] 3.0 w $half_w l $half_l lmax 100 wmax 100
     set c3_top [expr {3.0 + $half_l + 1.2}]
+    # one Metal5 plate under both halves: a 0.4 um gap beside plates wider than 10 um
+    # would be under the 0.6 um that M5.f asks
+    rect m5 [expr {$cx - 0.2}] 3.0 [expr {$cx + 0.2}] $c3_top
     foreach x1 [list [expr {$cx - 0.2 - $half_w - 1.2}] [expr {$cx + 0.2}]] {
         via_stack m6 m7 [expr {$x1 + 1.5}] [expr {$c3_top - 21.5}] [expr {$x1 + $half_w - 0.3}] [expr {$c3_top - 1.5}]
     }

@@ -167,8 +167,10 @@ the schematic and to its own extraction's capacitance. signoff/gb_core.toml sign
 off alone: zero DRC errors in the kit's KLayout deck, the LVS match, S2's switched
 capacitance at the output pin (at least 0.3 pF at every corner, 329 fF at ff_hot at
 worst on signoff's own extraction in the `.ci/run` of commit bccaefd) and a planted
-layout fault. The picture is written by scripts/layout_png.py from
-the GDS.
+layout fault. That deck passes a gap under 0.6 um between two Metal5 plates that are
+both wider than 10 um, which M5.f forbids, so the two halves of each split MIM
+capacitor are drawn on one Metal5 plate with no gap. The picture is written by
+scripts/layout_png.py from the GDS.
 
 ## Schematics and symbols
 
