@@ -460,13 +460,12 @@ proc draw_gb_s1 {} {
             set trunk_x1 [expr {$cx + $trunk_in}]
             set trunk_x2 [expr {$cx + $trunk_out}]
         }
-        # the halves sit 0.4 um apart to keep their top plates 1.64 um apart (TM1.b); their
-        # Metal5 plates are filled across the gap, which beside plates wider than 10 um
-        # would be a notch under 0.6 um (M5.f)
+        # the halves sit 0.4 um apart to keep their top plates 1.64 um apart (TM1.b), on one
+        # Metal5 plate: a 0.4 um gap beside plates wider than 10 um is under M5.f's 0.6 um
         set lower [expr {$top - 2 * $plate_l - 0.4}]
         device s1_c_${net}0 cap_cmim $cap_x $lower w $cap_w l $cap_l lmax 100 wmax 100
         device s1_c_${net}1 cap_cmim $cap_x [expr {$lower + $plate_l + 0.4}] w $cap_w l $cap_l lmax 100 wmax 100
-        rect m5 $cap_x [expr {$lower + $plate_l}] [expr {$cap_x + $plate_w}] [expr {$lower + $plate_l + 0.4}]
+        rect m5 $cap_x $lower [expr {$cap_x + $plate_w}] $top
         via_stack m2 m5 $trunk_x1 [expr {$y0 - 2.6}] $trunk_x2 $top
         net_label [expr {$side < 0 ? "x" : "y"}] m3 $trunk_x1 $y0 $trunk_x2 [expr {$y0 + 1.0}]
 
